@@ -1,0 +1,69 @@
+hazwake_ldo output voltage over line and load, ideal reference
+.include ../spice/hazwake_ldo.spice
+.param vlogic=1.2 iload=0
+.include supplies.sp
+.include regulating.sp
+
+* enabled, clock held, normal limit level
+ven en 0 {vlogic}
+vclk clk 0 0
+vrel rel_ls 0 {vlogic}
+
+xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
+vdiv vout divtop 0
+cready ready 0 20f
+crel rel_seq 0 5f
+iload vout 0 {iload}
+
+.control
+save v(vout) i(vdiv) v(xdut.eao)
+op
+let idiv = i(vdiv)
+let vreg = v(vout)
+let eao_0ma = v(xdut.eao)
+let vin_corner = v(vin_s)
+print vreg idiv eao_0ma
+if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u
+  echo "Error: operating point out of regulation"
+end
+let vmin = 10
+let vmax = -10
+
+* line at no load, 1 mA and 20 mA
+foreach load 0 1m 20m
+  alterparam iload = $load
+  reset
+  dc vvin 1.6 3.3 0.05
+  if vecmin(v(vout)) < vmin
+    let vmin = vecmin(v(vout))
+  end
+  if vecmax(v(vout)) > vmax
+    let vmax = vecmax(v(vout))
+  end
+end
+
+* load at both ends of the line
+foreach line 1.6 3.3
+  alter vvin dc = $line
+  dc iload 0 20m 0.5m
+  if vecmin(v(vout)) < vmin
+    let vmin = vecmin(v(vout))
+  end
+  if vecmax(v(vout)) > vmax
+    let vmax = vecmax(v(vout))
+  end
+end
+
+* load regulation at the corner's own VIN
+alter vvin dc = $&vin_corner
+dc iload 0 20m 1m
+let vout_0ma = v(vout)[0]
+let vout_1ma = v(vout)[1]
+let vout_20ma = v(vout)[20]
+print vout_0ma vout_1ma vout_20ma
+
+let vout_min_v = vmin
+let vout_max_v = vmax
+print vout_min_v vout_max_v
+.endc
+.end

@@ -1,0 +1,26 @@
+hazwake_ldo power-down current and output discharge with EN low
+.include ../spice/hazwake_ldo.spice
+.param vlogic=1.2
+.include supplies.sp
+
+* disabled, clock held, the sequencer in reset
+ven en 0 0
+vclk clk 0 0
+
+xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+cready ready 0 20f
+
+* the output starts charged, as after a frame
+.ic v(vout)=1.2 v(capn)=1.2 v(esr)=1.2
+
+.control
+save v(vout) i(vvin) i(vvdd)
+tran 100n 1m
+let ioff = -i(vvin) - i(vvdd)
+meas tran ioff_end avg ioff from=0.9m to=1m
+meas tran vout_end find v(vout) at=1m
+let ioff_na = ioff_end*1e9
+let vout_mv = vout_end*1e3
+print ioff_na vout_mv
+.endc
+.end

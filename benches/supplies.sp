@@ -1,0 +1,17 @@
+* supplies and references of every bench
+* VDD comes straight from its source: with 0.1 ohm in series, the clock edges
+* of the sequencer stopped the runs with "timestep too small" at node vin.
+
+vvin vin_s 0 {vdd}
+rvin vin_s vin 0.1
+vvdd vdd 0 {vlogic}
+iibias 0 ibias 1u
+ribias ibias 0 100meg
+vvref vref_s 0 0.4
+rvref vref_s vref 1k
+
+* the off-chip output capacitor
+vcap vout capn 0
+cout capn esr 1u
+resr esr esl 10m
+lesl esl 0 1n

@@ -1,0 +1,5 @@
+.PHONY: test-measure
+TESTS += test-measure
+
+test-measure:
+	tclsh tests/all.tcl

@@ -1,0 +1,73 @@
+`timescale 1ns / 1ps
+
+// The release output is named rel because release is a reserved word in
+// SystemVerilog. The generated SPICE subcircuit names the pin release.
+module hazwake_seq #(
+    parameter int RELEASE_COUNT = 72,
+    parameter int QUALIFY_COUNT = 40
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic pgood,
+    output logic rel,
+    output logic ready
+);
+
+    // the count stops one past the release count, where ready is armed
+    localparam int COUNT_LAST = RELEASE_COUNT + 1;
+    localparam int COUNT_WIDTH = $clog2(COUNT_LAST + 1);
+    localparam int QUALIFY_WIDTH = $clog2(QUALIFY_COUNT + 1);
+
+    logic [1:0] reset_sync;
+    logic reset_n;
+    logic [1:0] pgood_sync;
+    logic pgood_stable;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [QUALIFY_WIDTH-1:0] qualify;
+    logic armed;
+    logic qualified_next;
+
+    // reset synchroniser, cleared at once by en low
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
+    // pgood synchroniser
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) pgood_sync <= '0;
+        else pgood_sync <= {pgood_sync[0], pgood};
+    end
+    assign pgood_stable = pgood_sync[1];
+
+    // release count, saturating
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) count <= '0;
+        else if (count != COUNT_WIDTH'(COUNT_LAST)) count <= count + 1'b1;
+    end
+
+    // Release is a flop of its own, because a decode of the count can
+    // glitch and would briefly select the normal current limit.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) rel <= 1'b0;
+        else rel <= count >= COUNT_WIDTH'(RELEASE_COUNT - 1);
+    end
+    assign armed = count == COUNT_WIDTH'(COUNT_LAST);
+
+    // consecutive cycles of pgood, saturating
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) qualify <= '0;
+        else if (!pgood_stable) qualify <= '0;
+        else if (qualify != QUALIFY_WIDTH'(QUALIFY_COUNT)) qualify <= qualify + 1'b1;
+    end
+
+    // Ready also looks at the first pgood stage, so it falls on the same
+    // edge as pgood_stable and is never high while pgood_stable is low.
+    assign qualified_next = qualify >= QUALIFY_WIDTH'(QUALIFY_COUNT - 1);
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) ready <= 1'b0;
+        else ready <= armed && qualified_next && pgood_stable && pgood_sync[0];
+    end
+
+endmodule

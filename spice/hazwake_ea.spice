@@ -1,0 +1,37 @@
+* hazwake_ea: error amplifier with its adaptive tail
+
+.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB
+
+* base tail, 16 pmos units
+xtail TAIL VBP VIN VIN sg13_hv_pmos w=32u l=10u ng=16 $ 8 uA, sets the eao pole
+
+* input pair, each in its own well tied to the tail
+xin_ref diode VREF TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ w/l 40 for headroom at low VIN, small drain for the eao pole
+xin_fb EAO FB TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ matched to xin_ref
+
+* nmos load, deep in weak inversion so the adaptive loop stays weak
+xload_d diode diode GND GND sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, 80 um2 for offset
+xload_o EAO diode GND GND sg13_hv_nmos w=40u l=2u ng=4 $ matched to xload_d
+
+* series rc at EAO: the mid-band gain is lower than the dc gain, so the eao
+* pole stays well above crossover at 20 mA while load regulation keeps the dc gain
+xrc EAO rc_c GND rppd w=0.5u l=240u b=7 $ eight segments folded in one device, 1 Mohm
+xcc rc_c GND cap_cmim w=73u l=73u $ about 8 pF, zero near 20 kHz
+
+* adaptive path: low-passed sense gate, mirror, clamp, into the tail
+xrlp GATE SAB_GATE GND rppd w=0.5u l=192u b=7 $ eight segments folded in one device, 800 kohm
+xclp SAB_GATE VIN cap_cmim w=80u l=80u $ about 10 pF, corner near 20 kHz
+
+xab_diode SAB_IN SAB_IN GND GND sg13_hv_nmos w=8u l=2u ng=2 $ takes the sense current, 17 uA at 20 mA
+xab_mirror ab_m SAB_IN GND GND sg13_hv_nmos w=4u l=2u ng=1 $ 1:2
+xab_clamp ab_p VBN ab_m GND sg13_hv_nmos w=16u l=8u ng=8 $ eight nmos units, clamps the adaptive share at 8 uA
+xab_pdiode ab_p ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2
+xab_pmirror TAIL ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2 $ 1:1 into the tail
+
+* power-down
+xab_off SAB_IN EN_HVB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ keeps the adaptive path off
+
+cw_tail TAIL GND 10f
+cw_eao EAO GND 5f
+cw_fb FB GND 10f
+.ends

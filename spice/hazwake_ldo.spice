@@ -1,0 +1,43 @@
+* hazwake_ldo: top netlist of the macro
+
+.include hazwake_bias.spice
+.include hazwake_pass.spice
+.include hazwake_drv.spice
+.include hazwake_ea.spice
+.include hazwake_ilim.spice
+.include hazwake_div.spice
+.include hazwake_pgood.spice
+.include hazwake_ls.spice
+.include hazwake_dis.spice
+.include ../build/hazwake_seq.spice
+
+* The loop breaks are brought out as ports, so the loop and limit benches open
+* them on this same netlist: DIVTOP is the divider top, SAB_DRV and SLIM_DRV the
+* sense cascode drains, SAB_EA and SLIM_IN the inputs that take their currents.
+* REL_SEQ is the sequencer's release output and REL_LS the level shifter's input,
+* so a bench that starts from an operating point can set the limit level.
+.subckt hazwake_ldo_open VIN VDD GND VREF IBIAS EN CLK VOUT READY DIVTOP SAB_DRV SAB_EA SLIM_DRV SLIM_IN REL_SEQ REL_LS
+
+* logic and level shifting
+xseq CLK EN pgood_lv REL_SEQ READY VDD GND hazwake_seq
+xls_en EN VDD VIN GND en_hv en_hvb hazwake_ls
+xls_lim REL_LS VDD VIN GND lim_hv lim_hvb hazwake_ls
+
+* bias and regulation loop
+xbias IBIAS VIN GND en_hv en_hvb vbp hazwake_bias
+xea VIN GND VREF fb eao vbp IBIAS gate sab_gate SAB_EA en_hvb hazwake_ea
+xdrv VIN gate eao v_cs en_hv GND hazwake_drv
+xpass VIN gate sab_gate VOUT vcas SAB_DRV SLIM_DRV hazwake_pass
+xilim VIN GND SLIM_IN v_cs vbp IBIAS lim_hvb en_hvb vcas hazwake_ilim
+xdiv DIVTOP pg fb GND hazwake_div
+
+* output good, discharge and wake bleed
+xpgood pg VREF vbp VIN VDD GND en_hv en_hvb pgood_lv hazwake_pgood
+xdis VOUT en_hv en_hvb lim_hvb GND hazwake_dis
+
+cw_vout VOUT GND 1p $ pin and output bus
+.ends
+
+.subckt hazwake_ldo VIN VDD GND VREF IBIAS EN CLK VOUT READY
+xcore VIN VDD GND VREF IBIAS EN CLK VOUT READY VOUT sab sab slim slim release release hazwake_ldo_open
+.ends

@@ -1,0 +1,239 @@
+`timescale 1ns / 1ps
+
+module hazwake_seq_tb;
+
+    localparam int RELEASE_COUNT = 72;
+    localparam int QUALIFY_COUNT = 40;
+    localparam int HALF_PERIOD = 500;
+
+    // edges from the first clk edge that sees en high
+    localparam int RELEASE_EDGE = RELEASE_COUNT + 2;
+    localparam int READY_DELAY = 2;
+
+    // edges from the first clk edge that sees pgood high
+    localparam int QUALIFY_EDGE = QUALIFY_COUNT + 2;
+
+    logic clk;
+    logic en;
+    logic pgood;
+    logic rel;
+    logic ready;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+
+    hazwake_seq dut (
+        .clk(clk),
+        .en(en),
+        .pgood(pgood),
+        .rel(rel),
+        .ready(ready)
+    );
+
+    task automatic check(input logic got, input logic want, input string what);
+        if (got !== want) begin
+            failures++;
+            $display("FAIL %0t: %s is %b, expected %b", $time, what, got, want);
+        end
+    endtask
+
+    task automatic check_known(input string where);
+        // Icarus 13 reports $isunknown of a concatenation as true, so test each
+        if ($isunknown(rel) || $isunknown(ready)) begin
+            unknown_outputs++;
+            $display("FAIL %0t: unknown output after %s (rel %b, ready %b)", $time, where, rel, ready);
+        end
+        check(rel, 1'b0, {"rel after ", where});
+        check(ready, 1'b0, {"ready after ", where});
+    endtask
+
+    // one clock from a low phase: rising edge, then back low
+    task automatic cycle();
+        #HALF_PERIOD clk = 1'b1;
+        #HALF_PERIOD clk = 1'b0;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) cycle();
+    endtask
+
+    // The first edge that sees en high must be the next one.
+    task automatic expect_rel_at(input int edge_number, input string what);
+        for (int i = 1; i <= edge_number; i++) begin
+            cycle();
+            check(rel, i >= edge_number, $sformatf("rel after edge %0d, %s", i, what));
+        end
+    endtask
+
+    task automatic expect_ready_at(input int edge_number, input string what);
+        for (int i = 1; i <= edge_number; i++) begin
+            cycle();
+            check(ready, i >= edge_number, $sformatf("ready after edge %0d, %s", i, what));
+        end
+    endtask
+
+    task automatic disable_now(input string where);
+        en = 1'b0;
+        #1;
+        check_known(where);
+    endtask
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        clk = 1'b0;
+        pgood = 1'b0;
+
+        // reset from the first instant
+        #1 en = 1'b0;
+        #1 check_known("initial reset");
+        pgood = 1'b1;
+        cycles(200);
+        check(rel, 1'b0, "rel held in reset with the clock running");
+        check(ready, 1'b0, "ready held in reset with the clock running");
+
+        // release and ready at their exact edges, pgood qualified early
+        en = 1'b1;
+        expect_rel_at(RELEASE_EDGE, "first wake");
+        check(ready, 1'b0, "ready together with rel");
+        expect_ready_at(READY_DELAY, "two edges after rel");
+        cycles(20);
+        check(rel, 1'b1, "rel stays high");
+        check(ready, 1'b1, "ready stays high");
+
+        // pgood drop clears ready on the edge where pgood_stable falls
+        pgood = 1'b0;
+        cycle();
+        check(ready, 1'b1, "ready one edge after the pgood drop");
+        cycle();
+        check(ready, 1'b0, "ready two edges after the pgood drop");
+        check(rel, 1'b1, "rel kept through the pgood drop");
+
+        // requalification after the drop
+        pgood = 1'b1;
+        expect_ready_at(QUALIFY_EDGE, "requalified");
+
+        // a one-cycle pgood drop restarts qualification
+        pgood = 1'b0;
+        cycle();
+        pgood = 1'b1;
+        cycle();
+        check(ready, 1'b0, "ready after a one-cycle pgood drop");
+        expect_ready_at(QUALIFY_EDGE - 1, "after a one-cycle pgood drop");
+
+        // a drop during qualification restarts the count
+        pgood = 1'b0;
+        cycles(3);
+        pgood = 1'b1;
+        cycles(QUALIFY_EDGE - 10);
+        pgood = 1'b0;
+        cycle();
+        pgood = 1'b1;
+        expect_ready_at(QUALIFY_EDGE, "restarted qualification");
+
+        // en falling between edges clears both outputs at once
+        #(HALF_PERIOD / 2);
+        disable_now("en falling with ready high");
+        #(HALF_PERIOD / 2);
+        cycles(5);
+
+        // ready waits for qualification after release
+        pgood = 1'b0;
+        en = 1'b1;
+        expect_rel_at(RELEASE_EDGE, "pgood low");
+        cycles(30);
+        check(ready, 1'b0, "ready with pgood low");
+        pgood = 1'b1;
+        expect_ready_at(QUALIFY_EDGE, "pgood late");
+
+        // en falling mid-count restarts the count
+        disable_now("wake-up of ready");
+        cycles(3);
+        en = 1'b1;
+        cycles(40);
+        #(HALF_PERIOD / 3);
+        disable_now("en falling mid-count");
+        #(HALF_PERIOD - HALF_PERIOD / 3);
+        cycles(2);
+        en = 1'b1;
+        expect_rel_at(RELEASE_EDGE, "after an en drop mid-count");
+        expect_ready_at(READY_DELAY, "after an en drop mid-count");
+
+        // en low pulse shorter than a clock, between two edges
+        #200 en = 1'b0;
+        #1 check_known("short en low pulse");
+        #100 en = 1'b1;
+        #199;
+        expect_rel_at(RELEASE_EDGE, "after a short en low pulse");
+        expect_ready_at(READY_DELAY, "after a short en low pulse");
+
+        // en low pulse shorter than a clock, across an edge
+        #400 en = 1'b0;
+        #1 check_known("en low pulse across an edge");
+        #99 clk = 1'b1;
+        #100 en = 1'b1;
+        #400 clk = 1'b0;
+        expect_rel_at(RELEASE_EDGE, "after an en low pulse across an edge");
+
+        // en high pulse shorter than a clock, across an edge
+        disable_now("before an en high pulse");
+        cycles(3);
+        #400 en = 1'b1;
+        #100 clk = 1'b1;
+        #100 en = 1'b0;
+        #1 check_known("en high pulse across an edge");
+        #399 clk = 1'b0;
+        cycles(RELEASE_EDGE + 10);
+        check(rel, 1'b0, "rel after an en high pulse");
+        check(ready, 1'b0, "ready after an en high pulse");
+
+        // en rising 10 ns before an edge counts that edge
+        #(HALF_PERIOD - 10) en = 1'b1;
+        #10 clk = 1'b1;
+        #HALF_PERIOD clk = 1'b0;
+        check(rel, 1'b0, "rel after the edge 10 ns after en");
+        expect_rel_at(RELEASE_EDGE - 1, "en 10 ns before an edge");
+        disable_now("en 10 ns before an edge");
+        cycles(3);
+
+        // en rising 10 ns after an edge waits for the next one
+        #HALF_PERIOD clk = 1'b1;
+        #10 en = 1'b1;
+        #(HALF_PERIOD - 10) clk = 1'b0;
+        check(rel, 1'b0, "rel after the edge 10 ns before en");
+        expect_rel_at(RELEASE_EDGE, "en 10 ns after an edge");
+        disable_now("en 10 ns after an edge");
+        cycles(3);
+
+        // clock held low mid-count stops the count
+        en = 1'b1;
+        cycles(50);
+        #200_000;
+        check(rel, 1'b0, "rel with the clock held low");
+        expect_rel_at(RELEASE_EDGE - 50, "after the clock resumed");
+        expect_ready_at(READY_DELAY, "after the clock resumed");
+
+        // clock held high, then disable without a clock
+        #HALF_PERIOD clk = 1'b1;
+        #100_000;
+        check(rel, 1'b1, "rel with the clock held high");
+        check(ready, 1'b1, "ready with the clock held high");
+        disable_now("en falling with the clock held high");
+        #100_000;
+        check_known("clock held high in reset");
+        #HALF_PERIOD clk = 1'b0;
+        cycles(5);
+        check_known("clock resumed in reset");
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0) $fatal(1, "hazwake_seq_tb failed");
+        $finish;
+    end
+
+    // Every test must reach the summary, so a hung bench is a failure.
+    initial begin
+        #5_000_000;
+        $fatal(1, "hazwake_seq_tb timed out");
+    end
+
+endmodule
