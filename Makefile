@@ -26,7 +26,7 @@ wake: build deps
 	signoff sim signoff/hazwake_ldo.toml wake --corner tt
 	gnuplot -e "datafile='$(WAKE_DATA)'" scripts/wake_plot.gp > doc/plots/wake_tt.png
 
-WAKE_DATA = build/signoff/hazwake_ldo/spec/wake/tt/wake.dat
+WAKE_DATA = build/signoff/hazwake_ldo.sim.wake/spec/wake/tt/wake.dat
 
 # sign-off of every configuration, then the open items
 check: build

@@ -1,8 +1,8 @@
-hazwake_ldo dropout at 20 mA, VIN ramped down slowly after a wake-up
+hazwake_ldo dropout at 20 mA, VIN ramped down slowly from regulation
 .include ../spice/hazwake_ldo.spice
 .param vlogic=1.2
-* VIN falls at 2 mV/us from the corner's value once the load is on
-vvin vin_s 0 pwl(0 {vdd} 130u {vdd} 330u 1.15)
+* VIN falls at 2 mV/us from the corner's value
+vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 220u 1.15)
 rvin vin_s vin 0.1
 vvdd vdd 0 {vlogic}
 iibias 0 ibias 1u
@@ -13,26 +13,28 @@ cout vout esr 1u
 resr esr esl 10m
 lesl esl 0 1n
 
-* enable and 100 clocks, then the clock is held
-ven en_s 0 pwl(0 0 2.25u 0 2.252u {vlogic})
-ren en_s en 50
-vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u 100)
-rclk clk_s clk 50
+* enabled, clock held, normal limit level as after the count
+ven en 0 {vlogic}
+vclk clk 0 0
+vrel rel_ls 0 {vlogic}
 
-xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in release release hazwake_ldo_open
+xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
 vslim slim_drv slim_in 0
 cready ready 0 20f
+crel rel_seq 0 5f
+iload vout 0 20m
 
-* 20 mA once READY is up
-iload vout 0 pwl(0 0 110u 0 111u 20m)
+* starting guesses in regulation
+.nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.eao)=0.6
+.nodeset v(xdut.en_hvb)=0 v(xdut.lim_hvb)=0
 
 .control
 save v(vout) v(vin) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
-tran 100n 330u
-meas tran vreg avg v(vout) from=120u to=130u
+tran 200n 220u
+meas tran vreg avg v(vout) from=10u to=20u
 let vdrop = 0.99*vreg
-meas tran tdrop when v(vout)=vdrop fall=1 from=130u
+meas tran tdrop when v(vout)=vdrop fall=1 from=20u
 meas tran vin_at find v(vin) at=tdrop
 meas tran vout_at find v(vout) at=tdrop
 meas tran gate_at find v(xdut.gate) at=tdrop

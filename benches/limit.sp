@@ -4,8 +4,7 @@ hazwake_ldo current limit at both levels, with VOUT held below regulation
 .include supplies.sp
 
 * enabled, clock held, the limit level set from the bench
-ven en_s 0 pwl(0 {en0} 2.25u {en0} 2.252u {vlogic})
-ren en_s en 50
+ven en 0 pwl(0 {en0} 2.25u {en0} 2.252u {vlogic})
 vclk clk 0 0
 vrel rel_ls 0 {rel}
 

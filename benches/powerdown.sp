@@ -10,8 +10,9 @@ vclk clk 0 0
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 cready ready 0 20f
 
-* the output starts charged, as after a frame
-.ic v(vout)=1.2 v(capn)=1.2 v(esr)=1.2
+* the output capacitor starts charged, as after a frame; an initial condition
+* on VOUT itself, against the closed discharge switch, stopped the first step
+.ic v(capn)=1.2 v(esr)=0
 
 .control
 save v(vout) i(vvin) i(vvdd)

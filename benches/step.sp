@@ -23,6 +23,7 @@ let vreg = v(vout)
 print vreg idiv
 if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u
   echo "Error: operating point out of regulation"
+  quit 1
 end
 tran 20n 60u
 set wr_singlescale

@@ -2,7 +2,7 @@ SEQ_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LOGIC = build/logic
 
 BUILD_ALL += build/hazwake_seq.spice
-LOGIC_TESTS += logic-icarus
+LOGIC_TESTS += logic-icarus logic-icarus-gates seq-lint
 TESTS += seq-spice-test
 
 # synthesis, which also writes build/hazwake_seq.v

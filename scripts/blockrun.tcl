@@ -29,6 +29,18 @@ set models $pdk/libs.tech/ngspice/models
 set process [dict get $c process]
 set dio [expr {$process in {ss ff} ? "dio_$process" : "dio_tt"}]
 
+# the simulator options of the sign-off configuration, so block runs match it
+proc spice_options {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^options\s*=\s*"([^"]*)"} $text -> options]} {
+        puts stderr "no spice options in $path"
+        exit 2
+    }
+    return $options
+}
+
 set header [list \
     ".lib $models/cornerMOSlv.lib mos_$process" \
     ".lib $models/cornerMOShv.lib mos_$process" \
@@ -39,6 +51,7 @@ set header [list \
     ".include $models/sg13g2_bondpad.lib" \
     ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
     ".option seed=1" \
+    ".option [spice_options $root/signoff/hazwake_ldo.toml]" \
     ".temp [dict get $c temp]"]
 
 set params [list ".param vdd=[dict get $c vdd]" ".param vlogic=[dict get $c vlogic]"]
@@ -49,6 +62,9 @@ foreach item $overrides {
 
 set name [file rootname [file tail $deck]]
 set folder $root/build/blocks/${name}_$corner
+if {[info exists env(BLOCKRUN_TAG)] && $env(BLOCKRUN_TAG) ne ""} {
+    append folder _$env(BLOCKRUN_TAG)
+}
 file mkdir $folder
 
 set init [open $folder/.spiceinit w]

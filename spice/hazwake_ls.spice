@@ -8,22 +8,22 @@ xinvn inb IN GND GND sg13_lv_nmos w=0.3u l=0.13u
 
 * pull-downs
 * w=2u wins against xpub with 1.08 v of gate drive at vin 3.3 v, ss, -40 c
-xpdb OUTB IN GND GND sg13_hv_nmos w=2u l=0.45u ng=2
+xpdb qb IN GND GND sg13_hv_nmos w=2u l=0.45u ng=2
 * same as xpdb, against the weaker xpu
-xpd OUT inb GND GND sg13_hv_nmos w=2u l=0.45u ng=2
+xpd q inb GND GND sg13_hv_nmos w=2u l=0.45u ng=2
 
 * cross-coupled loads
-* l=3u so the pull-downs win, w=1u charges the 0.5 pf discharge switch gate within 60 ns
-xpub OUTB OUT VIN VIN sg13_hv_pmos w=1u l=3u
-* half of xpub, so OUTB wins the race while vin ramps without vdd
-xpu OUT OUTB VIN VIN sg13_hv_pmos w=0.5u l=3u
+* l=3u so the pull-downs win, w=1u flips the latch within 60 ns against its own loads
+xpub qb q VIN VIN sg13_hv_pmos w=1u l=3u
+* half of xpub, so qb wins the race while vin ramps without vdd
+xpu q qb VIN VIN sg13_hv_pmos w=0.5u l=3u
 
 * keeper
-* small, it only holds OUT low against leakage while vdd is absent
-xkeep OUT OUTB GND GND sg13_hv_nmos w=0.5u l=1u
+* small, it only holds q low against leakage while vdd is absent
+xkeep q qb GND GND sg13_hv_nmos w=0.5u l=1u
 
-* OUTB bias without VDD
-* OUTB gets a bias towards VIN instead of a keeper, so OUT low is the only stable state with
+* qb bias without VDD
+* qb gets a bias towards VIN instead of a keeper, so q low is the only stable state with
 * VDD at 0 V. in normal use the chain conducts only with IN high and VIN above about 2 V.
 * diode drop keeps the chain under 50 nA at vin 3.3 v, vdd 1.08 v
 xbiasd VIN nbd nbd VIN sg13_hv_pmos w=0.3u l=10u
@@ -34,18 +34,34 @@ xbias2 nb1 VDD nb2 VIN sg13_hv_pmos w=0.3u l=10u
 * chain, as xbias1
 xbias3 nb2 VDD nb3 VIN sg13_hv_pmos w=0.3u l=10u
 * chain, as xbias1
-xbias4 nb3 VDD OUTB VIN sg13_hv_pmos w=0.3u l=10u
+xbias4 nb3 VDD qb VIN sg13_hv_pmos w=0.3u l=10u
 
 * power-up skew
-* about 40 ff, pulls OUTB up with a fast vin ramp against 30 ff of load on OUT
-xcup OUTB VIN cap_cmim w=5u l=5u
-* about 40 ff, holds OUT near ground during the same ramp
-xcdown OUT GND cap_cmim w=5u l=5u
+* about 40 ff, pulls qb up with a fast vin ramp against about 20 ff of load on q
+xcup qb VIN cap_cmim w=5u l=5u
+* about 40 ff, holds q near ground during the same ramp
+xcdown q GND cap_cmim w=5u l=5u
 
 * wire loads
 * local routes of the inverter and the latch
 cw_inb inb GND 2f
-cw_outb OUTB GND 3f
-cw_out OUT GND 3f
+cw_qb qb GND 3f
+cw_q q GND 3f
+
+* output inverters
+* The pins drive up to 0.5 pf of switch gates, the 200u discharge switch on
+* OUTB among them. Loaded straight on the latch, that gate held OUTB down
+* while VIN ramped and the latch started on; the inverters keep the latch
+* nodes loaded alike, so the skew caps above decide the power-up state.
+* w=4u pulls OUTB up through 0.5 pf in about 20 ns at vin 1.6 v, ss, -40 c
+xoutbp OUTB q VIN VIN sg13_hv_pmos w=4u l=0.45u ng=2
+* w=2u, half of the pmos for equal edges
+xoutbn OUTB q GND GND sg13_hv_nmos w=2u l=0.45u ng=2
+* as xoutbp
+xoutp OUT qb VIN VIN sg13_hv_pmos w=4u l=0.45u ng=2
+* as xoutbn
+xoutn OUT qb GND GND sg13_hv_nmos w=2u l=0.45u ng=2
+cw_pout OUT GND 3f
+cw_poutb OUTB GND 3f
 
 .ends hazwake_ls

@@ -1,0 +1,37 @@
+hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
+.include ../../spice/hazwake_ldo.spice
+.param ten=2.25u rload=1.2k vlogic=1.2
+
+* VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
+vvin vin_s 0 pwl(0 0 {ten+100u} 0 {ten+110u} {vdd})
+rvin vin_s vin 0.1
+vvdd vdd 0 {vlogic}
+iibias 0 ibias 1u
+ribias ibias 0 100meg
+vvref vref_s 0 0.4
+rvref vref_s vref 1k
+vcap vout capn 0
+cout capn esr 1u
+resr esr esl 10m
+lesl esl 0 1n
+
+* enable and clock with 2 ns edges, straight from their sources
+ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
+vclk clk 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+
+xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+
+* load and the READY input it drives
+rload vout 0 {rload}
+cready ready 0 20f
+
+.control
+save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
+tran 100n 220u
+let iin = -i(vvin)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata wake.dat v(en) v(vout) v(ready) iin v(xdut.xcore.gate)
+.endc
+.end

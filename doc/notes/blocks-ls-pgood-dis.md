@@ -6,7 +6,7 @@ The measurements sit in files of their own (ls_measure.sp, ls_powerup_measure.sp
 
 ## hazwake_ls
 
-The level shifter is a cross-coupled hv latch with an lv input inverter on VDD. A keeper on OUT, a weak bias chain on OUTB and two cap_cmim skew it so that OUT low is its only stable state without VDD and the state it takes while VIN ramps. Each output is loaded in ls.sp by an hv gate of about 20 fF and a 10 fF route. Delays run from IN at VDD/2 to the output at VIN/2. Idle currents are the sum from VIN and VDD at the end of each state.
+The level shifter is a cross-coupled hv latch with an lv input inverter on VDD, and VIN-domain output inverters that were added after these tables were taken (see the note on the level shifter that started on at power-up). A keeper on OUT, a weak bias chain on OUTB and two cap_cmim skew it so that OUT low is its only stable state without VDD and the state it takes while VIN ramps. Each output is loaded in ls.sp by an hv gate of about 20 fF and a 10 fF route. Delays run from IN at VDD/2 to the output at VIN/2. Idle currents are the sum from VIN and VDD at the end of each state.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold, VIN 3.3 V | ff_hot, VIN 1.6 V |
 |---|---|---|---|---|---|

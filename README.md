@@ -1,0 +1,70 @@
+# hazwake_ldo
+
+hazwake_ldo is a 1.2 V, 20 mA PMOS low-dropout regulator hard macro for IHP SG13G2. It supplies the analog domain of an image-sensor chip, which is switched on for each frame and off between frames, so its main figure is the wake-up: from EN rising to a settled output within 80 us. The output capacitor (1 uF off chip, 10 mOhm ESR) sets the dominant pole. A sense device beside the pass array returns a clamped, low-passed share of the load current into the error amplifier's tail, so the amplifier idles at a few microamperes and speeds up with the load. The wake-up charges the output at an inrush current limit. A counter on the 1.2 V logic supply releases the limit to its normal level after a fixed count, and READY rises once the count is done and an output-good comparator has agreed for 40 clocks.
+
+Every analog block is a hand-written SPICE subcircuit of sg13_hv devices, rppd resistors and cap_cmim capacitors in `spice/`. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell and simulated as the kit's transistor netlists in every bench that needs it.
+
+## Block diagram
+
+```
+ VDD domain                                VIN domain (sg13_hv)
+                                           IBIAS -> hazwake_bias -> tail, limit and clamp currents
+ EN  --+------------------> hazwake_ls ---> en_hv, en_hvb (bias, driver, limit, pgood, discharge)
+       |
+ CLK --+--> hazwake_seq --release--> hazwake_ls --> lim_hvb --> hazwake_ilim --V_CS--+
+              ^    |                                                ^ sense_lim      |
+              |    +--READY--> READY                                |                v
+              +-- pgood_lv <-- hazwake_pgood <-- PG tap          hazwake_pass <-- hazwake_drv <-- EAO
+                                                                    | sense_ab          ^
+ VREF ----------------------------------------------> hazwake_ea ---+------------------+
+                                                        ^ FB                          VOUT --+-- 1 uF, 10 mOhm
+                                                        +-- hazwake_div <-----------------+
+                                                            hazwake_dis (EN low, and 1 mA bleed at the inrush level)
+```
+
+## Results
+
+Figures from the schematic at the typical corner (tt, VIN 1.8 V, 27 C, VDD 1.2 V). The runs named are the project's benches under `benches/`, run through `signoff sim signoff/hazwake_ldo.toml BENCH --corner tt` unless the table says a block run (`tclsh scripts/blockrun.tcl tt DECK`, same models and options).
+
+RESULTS_TABLE
+
+Corners, mismatch, the drawn pass array and the real-number model have not been run yet. What is unmet or not built is listed in `signoff/pending`, which `make check` prints.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.6 to 3.3 V | regulator input and analog supply |
+| VDD | supply | 1.2 V within 10% | logic supply of the sequencer, the EN input and READY |
+| GND | ground | | common ground and substrate |
+| VREF | input | 0.4 V | reference, taken as ideal |
+| IBIAS | input | 1 uA sink | bias current into an NMOS diode |
+| EN | input | VDD | enable, asynchronous; low resets the sequencer and discharges VOUT; must be low while VDD ramps |
+| CLK | input | VDD | 1 MHz clock |
+| VOUT | output | 1.2 V | regulated output, 0 to 20 mA |
+| READY | output | VDD | high once the release count is done and VOUT has been good for 40 clocks |
+
+## Use
+
+The project needs `signoff`, the sign-off command of this design flow, on the PATH. Its verdict is the project's: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list. The other tools (ngspice 45, Yosys, Icarus Verilog, Verilator, tclsh with tcllib) come with the IHP SG13G2 kit image, and `PDK_ROOT` defaults to `/opt/pdk`. gnuplot is installed from Debian as gnuplot-nox, which draws the PNG plots without a display.
+
+    make wake     # builds the sequencer netlist, runs the wake-up at tt, prints its figures and draws doc/plots/wake_tt.png
+    make test     # measurement and logic tests, then signoff run on every configuration and the pending list
+
+`make` alone builds what the benches include (the synthesised sequencer as `build/hazwake_seq.spice`). CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`.
+
+## CI timing
+
+CI_TIMING
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top netlist hazwake_ldo |
+| rtl/, tb/ | the sequencer and its Icarus testbench |
+| benches/ | the sign-off benches, and block benches under benches/blocks |
+| scripts/ | synthesis, netlist writer, post-processing of the benches, plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement scripts, with their cases |
+| doc/ | the design review table, design notes and plots |
