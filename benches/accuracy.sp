@@ -15,8 +15,8 @@ cready ready 0 20f
 crel rel_seq 0 5f
 iload vout 0 {iload}
 
-* KLU takes the ac and dc sweeps of this netlist about three times faster
-.option klu
+* more iterations a sweep point, because mismatch samples stopped at VIN 2.2 V
+.option itl2=200
 
 .control
 save v(vout) i(vdiv) v(xdut.eao) v(vin_s)
@@ -37,10 +37,10 @@ set vmin = 10
 set vmax = -10
 set vin_corner = "$&vin_corner"
 
-* line at no load, 1 mA and 20 mA
-foreach load 0 1m 20m
+* line at no load and at 20 mA, since VOUT falls steadily with load
+foreach load 0 20m
   alter iload dc = $load
-  dc vvin 1.6 3.3 0.1
+  dc vvin 1.6 3.3 0.05
   let low = vecmin(v(vout))
   let high = vecmax(v(vout))
   if low < $vmin

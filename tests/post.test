@@ -179,6 +179,53 @@ test post-loop-usage {the load count is required} -body {
     post post_loop.tcl $loads 0
 } -result {1 {Error: usage: post_loop.tcl LOAD_COUNT}}
 
+# limit
+
+# Writes limit_K.dat as the limit bench does, for a loop gain of two poles.
+proc write_limit {path gain p1 p2} {
+    set channel [open $path w]
+    puts $channel [format " %-17s %-17s %-17s" frequency loop_gain loop_gain]
+    for {set k 0} {$k <= 80} {incr k} {
+        set f [expr {10 ** ($k / 10.0)}]
+        set denominator_real [expr {1 - ($f * $f) / ($p1 * $p2)}]
+        set denominator_imag [expr {$f / $p1 + $f / $p2}]
+        set d [expr {$denominator_real ** 2 + $denominator_imag ** 2}]
+        set t_real [expr {$gain * $denominator_real / $d}]
+        set t_imag [expr {-$gain * $denominator_imag / $d}]
+        puts $channel [join [lmap x [list $f $t_real $t_imag] {format "% .10e" $x}] "  "]
+    }
+    close $channel
+}
+
+set levels [folder levels]
+write_limit [file join $levels limit_1.dat] 1000 100 100e3
+write_limit [file join $levels limit_2.dat] 3000 30 300e3
+set swapped [folder swapped]
+write_limit [file join $swapped limit_1.dat] 3000 30 300e3
+write_limit [file join $swapped limit_2.dat] 1000 100 100e3
+
+test post-limit {inrush level first, then normal, in both orders} -body {
+    lassign [two_pole 1000 100 100e3] margin_1 ugf_1
+    lassign [two_pole 3000 30 300e3] margin_2 ugf_2
+    lassign [post post_limit.tcl $levels {}] code output
+    lassign [post post_limit.tcl $swapped {}] swapped_code swapped_output
+    list $code [figures $output [list pm_deg $margin_1 ugf_khz $ugf_1 pm_deg $margin_2 ugf_khz $ugf_2] 0.01] \
+        $swapped_code [figures $swapped_output [list pm_deg $margin_2 ugf_khz $ugf_2 pm_deg $margin_1 ugf_khz $ugf_1] 0.01]
+} -result {0 ok 0 ok}
+
+test post-limit-missing {a missing level file fails} -body {
+    set one [folder one_level]
+    write_limit [file join $one limit_1.dat] 1000 100 100e3
+    post post_limit.tcl $one {}
+} -match glob -result {1 {Error: no file *limit_2.dat}}
+
+test post-limit-garbled {a garbled level file fails} -body {
+    set bad [folder garbled_level]
+    write_limit [file join $bad limit_1.dat] 1000 100 100e3
+    file copy [file join $cases garbled.dat] [file join $bad limit_2.dat]
+    lindex [post post_limit.tcl $bad {}] 0
+} -result 1
+
 # files written by ngspice itself
 
 test post-ngspice {the scripts read what ngspice wrdata writes} -body {

@@ -24,9 +24,40 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices, rppd r
 
 ## Results
 
-Figures from the schematic at the typical corner (tt, VIN 1.8 V, 27 C, VDD 1.2 V). The runs named are the project's benches under `benches/`, run through `signoff sim signoff/hazwake_ldo.toml BENCH --corner tt` unless the table says a block run (`tclsh scripts/blockrun.tcl tt DECK`, same models and options).
+Figures at the typical corner (tt, VIN 1.8 V, 27 C, VDD 1.2 V).
 
-RESULTS_TABLE
+| Figure | Limit | tt | Bench |
+|---|---|---|---|
+| wake-up, EN to VOUT within 1% for good, 1 mA (us) | at most 80 | 36.95 | wake |
+| peak VIN current during the wake-up (mA) | at most 60 | 36.7 | wake |
+| READY after VOUT within 1% (us) | at least 0 | 39.3 | wake |
+| quiescent VIN current, no load (uA) | at most 50 | 20.2 | quiescent |
+| power-down current, VIN and VDD (nA) | at most 200 at ff_hot | 11.9 (592 at ff_hot, unmet) | powerdown |
+| VOUT after the discharge (mV) | at most 12 | 0.044 | powerdown |
+| dropout at 20 mA (mV) | at most 250 at ss_cold | 133.5 at ss_cold | dropout |
+| phase margin over nine loads, 0 to 20 mA (deg) | at least 45 | 55.0 (at 100 uA) | loop |
+| crossover, 0 mA and 20 mA (kHz) | | 1.9 and 932 | loop |
+| adaptive return ratio, dc and at crossover, worst load | | 0.088 and 0.008 | loop |
+| undershoot, 1 to 20 mA in 1 us (mV) | at most 50 | 8.9 | step |
+| lowest and highest VOUT over line and load, no mismatch (V) | 1.152 to 1.248 | 1.1980 and 1.2054 | accuracy (block run) |
+| EAO at no load (V) | | 0.396 | accuracy (block run) |
+| PSRR at 10 kHz, 20 mA, VIN 1.8 V (dB) | at least 40 (stretch) | 58.7 | psrr |
+| inrush and normal current limit (mA) | 25 to 60, at least 30 | 34.9 and 50.3 | limit |
+| limit-loop phase margin, inrush and normal (deg) | at least 45 | 107 and 88 | limit |
+| VIN current into a 0.1 Ohm short at the inrush level (mA) | | 36.2 | limit |
+| VOUT after VIN and VDD ramp with EN low, both orders (mV) | at most 12 | 0.0014 | powerup |
+
+Every figure is from the schematic, with estimated wire loads and the kit's transistor netlists of the sequencer's cells. The bench column names the deck in `benches/`. The figures come from one `signoff run signoff/hazwake_ldo.toml` at the sign-off options of `signoff/hazwake_ldo.toml`, except the two marked as a block run, which came from `tclsh scripts/blockrun.tcl tt benches/accuracy.sp` with the same models and options and no mismatch. Where the limit is set at another corner, that corner's figure is given as well. The other corners of that run are in the pending list and in the design notes.
+
+The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`.
+
+![wake-up at tt](doc/plots/wake_tt.png)
+
+### Wake-up cases
+
+The cases of the design review table (R3, R4, C1, C3) run with `make wake-cases`, outside CI, through the block runner at tt.
+
+WAKE_CASES_TABLE
 
 Corners, mismatch, the drawn pass array and the real-number model have not been run yet. What is unmet or not built is listed in `signoff/pending`, which `make check` prints.
 

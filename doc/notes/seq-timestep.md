@@ -28,6 +28,27 @@ The whole macro stops at edges from 3.5 us to 52.5 us with the options tried (tr
 
 The benches drive EN and CLK straight from their sources, which is how the toggle flops ran clean. That is a bench choice, not a circuit one: the pins see the ideal edges of the bench, which no real driver gives.
 
-RUN_RESULT
+The wake bench was then run through `signoff sim` at tt with sixteen sets of options. Fifteen stopped at a clock edge:
 
-The cause lies in the simulator or the compiled PSP model and not in the netlist, because the logic passes its Icarus bench on the RTL and on the synthesised cell netlist with the kit's Verilog models. It stays open as a tool item in the pending list.
+| Options (all with itl1=2000 itl6=200 rshunt=1e12) | Stopped at |
+|---|---|
+| trapezoidal, reltol 1e-4 | 17.0 us |
+| trapezoidal, reltol 1e-4, xmu 0.3 | 18.5 us |
+| trapezoidal, reltol 1e-4, trtol 3 | 49.5 us |
+| trapezoidal, reltol 1e-4, vntol 1e-4 | 20.5 us |
+| trapezoidal, reltol 1e-4, vntol 1e-3 | 20.5 us |
+| gear order 2, reltol 1e-4 | 77.5 us |
+| gear order 1, reltol 1e-4 | 17.5 us |
+| gear order 1, reltol 5e-4 | 42.0 us |
+| gear order 1, reltol 1e-4, vntol 1e-4 | 30.5 us |
+| KLU, trapezoidal, reltol 1e-4 | 3.6 us |
+| KLU, trapezoidal, reltol 2e-4 | 18.5 us |
+| KLU, gear order 2, reltol 1e-4 | 29.5 us |
+| KLU, gear order 1, reltol 1e-4 | 43.0 us |
+| KLU, gear order 1, reltol 2e-4 | 40.5 us |
+| KLU, gear order 1, reltol 1e-4, trtol 3 | 32.5 us |
+| gear order 1, reltol 1e-4, trtol 3 | ran through |
+
+The last set is the project's. It runs the wake bench at tt to the end (21 minutes of wall time with seven other runs on the machine). The same deck stops at the same edge on every run, so the result holds for CI on this kit and ngspice build. It is one point in a chaotic set of outcomes, though: a change of the macro's netlist, of the bench or of the corner can stop the run again, and the other corners have not been shown to run through.
+
+The cause lies in the simulator or the compiled PSP model and not in the netlist, because the logic passes its Icarus bench on the RTL and on the synthesised cell netlist with the kit's Verilog models. It stays open in the pending list.

@@ -24,12 +24,4 @@ Yosys maps the RTL to 60 cells of sg13g2_stdcell (1337 um2): 19 sg13g2_dfrbpq_1,
 
 ## Transistor-level runs
 
-The block bench was run once at each corner with tran 100n 100u. None completed (see the note on the timestep failure), so the edge times were not measured. Release and READY stayed low up to the stop at every corner.
-
-| Corner | Stopped at | CPU time | CPU per simulated us |
-|---|---|---|---|
-| tt | 36.0 us | 62 s | 1.7 s |
-| ss_cold | 14.0 us | 151 s | 10.8 s |
-| ff_hot | 1.5 us | 9.7 s | not measured |
-
-Other runs at tt with changed options took 1.3 to 2.3 s per simulated microsecond until they stopped, and gear integration with reltol=1e-4 took 4.1 s. The same netlist with its counters held ran the full 100 us in 88 s (0.9 s per microsecond). A full 100 us wake run with the clock running would thus take about 3 CPU-minutes at tt and about 18 at ss_cold, for the sequencer alone.
+The block bench benches/blocks/seq.sp has not run through at any corner (see the note on the sequencer's timestep failure). In the macro, the wake bench of the sign-off run at tt ran its 100 us with the sequencer at transistor level. EN rises at 2.25 us, release rises at the edge of 75.5 us (edge 74, where the 1 mA bleed turns off), and READY at the edge of 78.5 us. READY is then set by the qualification and not by the count: VOUT passed 1.08 V near 35.9 us, the edge of 36.5 us was the first to see pgood, and READY followed 42 edges later. The wake bench at ff_hot ran through as well, and at ss_cold it stopped at 29 us.
