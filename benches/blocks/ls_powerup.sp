@@ -9,7 +9,8 @@ xgate_held 0 out_held 0 0 sg13_hv_nmos w=4u l=1u
 xgate_heldb 0 outb_held 0 0 sg13_hv_nmos w=4u l=1u
 cw_route_held out_held 0 10f
 cw_route_heldb outb_held 0 10f
-.ic v(out_held)={vdd} v(outb_held)=0
+* the latch itself starts in the wrong state, not only the output inverters
+.ic v(out_held)={vdd} v(outb_held)=0 v(xheld.q)={vdd} v(xheld.qb)=0
 
 * fast copy: VIN rises in 100 us
 vfast fast_src 0 pwl(0 0 10u 0 110u {vdd})
