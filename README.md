@@ -59,7 +59,13 @@ The cases of the design review table (R3, R4, C1, C3) run with `make wake-cases`
 
 WAKE_CASES_TABLE
 
-Corners, mismatch, the drawn pass array and the real-number model have not been run yet. What is unmet or not built is listed in `signoff/pending`, which `make check` prints.
+The same sign-off run also simulates ss_cold and ff_hot, and 30 mismatch samples of the accuracy bench at each corner. Those are first results of the corner step. What is unmet there, or not built at all (the drawn pass array, the real-number model, the OpenROAD flow), is listed in `signoff/pending`, which `make check` prints.
+
+## Known problems
+
+ngspice stops with "timestep too small" at clock edges in runs that clock the sequencer's standard cells. The bench drives CLK and EN straight from ideal sources, and the sign-off options (gear order 1, reltol 1e-4, trtol 3) are the one set of sixteen tried that runs the wake bench through at tt. It also runs through at ff_hot, but stops at 29 us at ss_cold. A run stops at the same edge every time, so the outcome is repeatable, but any change to the netlist or the bench can move it. Every other bench holds the clock, and those that regulate set the limit level directly instead of counting. The design notes in doc/notes give the trials and the other failures met so far.
+
+The synthesised sequencer leaks about 380 nA from VDD in reset at ff, 85 C, so power-down current is 592 nA at ff_hot against 200 nA. The sequencer's supply has to be switched off while EN is low, which is not built yet.
 
 ## Pins
 
