@@ -33,13 +33,13 @@ Findings on the first plan
      - EN just after a CLK edge left the normal level selected for 2 us, and the driver bound exceeded 60 mA before the limit acted.
      - release is low in reset, so the inrush level is the default. V_CS rises from ground at 0.75 V/us on its loop capacitor, and at the inrush level a replica of the driver's source device holds V_CS down.
      - wake bench (peak VIN current); make target wake-cases with EN 10 ns before and after a CLK edge and with CLK held; Icarus reset test
-     - Icarus reset test passes. Peak VIN current of the wake bench in the README. EN and CLK cases: see the wake cases in the README.
+     - Icarus reset test passes. With CLK held the macro wakes at the inrush level (36.7 mA peak) and READY stays low. The runs with EN 10 ns before and after a CLK edge stopped at a clock edge (ngspice) after the ramp had begun, with 36.3 mA peak up to the stop. Open in the pending list.
    * - R4
      - high
      - READY was a timer only, so it rose with VOUT far from regulation under load or with VIN late.
      - READY needs the output-good comparator, through a down shifter that reads low without VIN.
      - make target wake-cases with 10 mA and 20 mA loads and with VIN 100 us late; logic bench case that READY needs pgood
-     - Icarus test passes. Load and VIN cases: see the wake cases in the README.
+     - Icarus test passes. With VIN 100 us late READY came 40.2 us after VOUT was within 1%, but the wake ran at the normal level and peaked at 73.2 mA (unmet, fix not built). The 10 mA and 20 mA runs stopped at a clock edge (ngspice) before READY, with READY low up to the stop. Open in the pending list.
    * - R5
      - medium
      - The 1% band had no centre, so a corner with a systematic error never entered it.
@@ -63,13 +63,13 @@ Findings on the first plan
      - Load and line errors were under-budgeted, and the trial cut reached 1.29 V at ff, 3.3 V, no load.
      - New accuracy split. A series RC at EAO sets the mid-band gain while the dc gain stays high.
      - accuracy bench printing VOUT at 0, 1 and 20 mA; 30-sample rows at the corner step
-     - Run at tt without mismatch: 1.1980 V to 1.2054 V. Samples and corners open.
+     - Run at tt without mismatch: 1.1980 V to 1.2054 V. In CI, 25 of 90 mismatch samples stop in a dc sweep. Open in the pending list.
    * - R9
      - medium
      - A clocked transistor-level sequencer in every bench would take 110 to 270 CPU-minutes.
      - The clock runs only in the benches that wake up the macro, and stops after 100 cycles in those that measure after the count.
      - bench wall times in the README's CI table
-     - Bench wall times of the last CI run in the README.
+     - CI took 52 minutes on 8 cores, over the 30 aimed at; the bench times are in the README. Open.
    * - R10
      - medium
      - At ff, 85 C, no load, EAO sat at 0.15 V, the worst margin was at a load the plan did not run, and an operating point converged to VOUT at -4.9 V.
@@ -93,7 +93,7 @@ Cases from the second reading
      - The release count was set from a 1 mA wake-up. Woken into 10 or 20 mA, VOUT crosses a 97% pgood threshold late, and READY follows the crossing by two clocks while VOUT is still outside 1%.
      - READY waits for pgood to stay high for 40 counted clocks, longer than the slowest settling from its threshold (30 us at 4 mA of net charge current plus 10 us of handover).
      - make target wake-cases at 10 mA and 20 mA; Icarus bench
-     - Logic changed, Icarus test passes. Transistor runs at 10 and 20 mA: see the wake cases in the README.
+     - Logic changed, Icarus test passes. At 20 mA VOUT was within 12 mV of 1.2 V from 55.5 us and READY still low when the run stopped at 65.5 us. READY itself was not reached, so open in the pending list.
    * - C2
      - A pgood threshold of 97% lies inside the legal VOUT range, so a legal part may never raise READY, or drop it during a load step.
      - pgood trips at VOUT 1.08 V (divider tap at VOUT/2.7), below 1.152 V less the 50 mV undershoot and the comparator offset. The timed qualification guarantees the 1% band.
@@ -103,7 +103,7 @@ Cases from the second reading
      - At no load the wake-up overshoot bleeds through the divider alone, so VOUT stays over 1% high for hundreds of microseconds after READY.
      - A 1 mA bleed from VOUT while enabled and still at the inrush level (hazwake_dis), included in the wake-up budget.
      - make target wake-cases at 0 mA
-     - Bleed built. 0 mA run: see the wake cases in the README.
+     - Bleed built. The 0 mA run stopped at a clock edge (ngspice) at 27.5 us, before the overshoot. Open in the pending list.
    * - C4
      - With VIN present and VDD absent, a low level-shifter output is held only by charge and can drift high in milliseconds.
      - A VIN-domain keeper on OUT gated by OUTB, and a weak bias of OUTB towards VIN, so OUT low is the only stable state without VDD.

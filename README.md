@@ -57,7 +57,19 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 
 The cases of the design review table (R3, R4, C1, C3) run with `make wake-cases`, outside CI, through the block runner at tt.
 
-WAKE_CASES_TABLE
+The loads are resistors (1.2 kOhm, 120 Ohm, 60 Ohm, open). Five of the six cases with a running clock stopped at a clock edge with "timestep too small" (see Known problems), and their rows give what the run showed up to the stop.
+
+| Case | Finding covered | Run | Result |
+|---|---|---|---|
+| EN 10 ns before a CLK edge | R3 | stopped at 31.5 us | peak VIN current 36.3 mA, READY low up to the stop |
+| EN 10 ns after a CLK edge | R3 | stopped at 26.0 us | peak VIN current 36.3 mA, READY low up to the stop |
+| CLK held low | R3 | complete, 100 us | VOUT within 1% 41.1 us after EN at the inrush level, peak 36.7 mA, READY never rises |
+| 0 mA | C3 | stopped at 27.5 us | peak 36.3 mA; the settling after the ramp was not reached |
+| 10 mA | R4, C1 | stopped at 43.5 us | peak 36.7 mA, VOUT above 1.08 V at 40.5 us, READY low up to the stop |
+| 20 mA | R4, C1 | stopped at 65.5 us | peak 36.7 mA, VOUT above 1.08 V at 48.5 us and within 12 mV of 1.2 V from 55.5 us, READY low up to the stop |
+| VIN 100 us after EN | R4 | complete, 220 us | VOUT within 1% 130.1 us after EN, READY 40.2 us after that, but peak VIN current 73.2 mA at the normal level (unmet, see the note on VIN arriving after the count) |
+
+The C3 case (overshoot at no load lasting past READY) and the READY margin at 10 and 20 mA therefore remain open.
 
 The same sign-off run also simulates ss_cold and ff_hot, and 30 mismatch samples of the accuracy bench at each corner. Those are first results of the corner step. What is unmet there, or not built at all (the drawn pass array, the real-number model, the OpenROAD flow), is listed in `signoff/pending`, which `make check` prints.
 
@@ -92,7 +104,41 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-CI_TIMING
+`.ci/run` on a clean clone with an empty HOME took 52 minutes of wall time on 8 cores (384 CPU-minutes), over the 30 minutes aimed at. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of its deck to the last file of its run folder, with seven other runs on the machine.
+
+| Bench | Corner | Runs | Wall time |
+|---|---|---|---|
+| accuracy | tt | 30 samples | 202 s each on average, 410 s at most |
+| accuracy | ss_cold | 30 samples | 261 s each on average, 525 s at most |
+| accuracy | ff_hot | 30 samples | 141 s each on average, 322 s at most |
+| dropout | ss_cold | 1 | 76 s |
+| limit | ff_hot | 1 | 153 s |
+| limit | ss_cold | 1 | 167 s |
+| limit | tt | 1 | 172 s |
+| loop | ff_hot | 1 | 427 s |
+| loop | ss_cold | 1 | 412 s |
+| loop | tt | 1 | 458 s |
+| ls_powerup | ff_hot | 1 | 5 s |
+| ls_powerup | ss_cold | 1 | 5 s |
+| ls_powerup | tt | 1 | 5 s |
+| powerdown | ff_hot | 1 | 178 s |
+| powerdown | ss_cold | 1 | 121 s |
+| powerdown | tt | 1 | 120 s |
+| powerup | ff_hot | 1 | 57 s |
+| powerup | ss_cold | 1 | 80 s |
+| powerup | tt | 1 | 67 s |
+| psrr | ff_hot | 1 | 23 s |
+| psrr | ss_cold | 1 | 19 s |
+| psrr | tt | 1 | 24 s |
+| quiescent | tt | 1 | 25 s |
+| step | ff_hot | 1 | 92 s |
+| step | ss_cold | 1 | 95 s |
+| step | tt | 1 | 99 s |
+| wake | ff_hot | 1 | 1482 s |
+| wake | ss_cold | 1 | 560 s |
+| wake | tt | 1 | 1517 s |
+
+The 90 mismatch runs of the accuracy bench take most of the CPU time, and the two clocked wake runs that complete (tt and ff_hot) are the longest single runs. The logic and measurement tests before the sign-off take under a minute.
 
 ## Layout of the repository
 
