@@ -51,7 +51,7 @@ Findings on the first plan
      - At the dropout point the pass is in triode while the sense units are saturated, so the limit acts early and the amplifier runs out of headroom.
      - Pass sized for VSG 1.14 V, sense drains held near VOUT by cascodes, input pair W/L 40.
      - dropout bench at ss_cold, printing GATE, the source device's VDS, the sense_lim current and the tail VSD at the 1% point
-     - Run at tt only: at the 1% point GATE is 45 mV, the source device has 12.6 mV, sense_lim carries 28 uA and the tail has 218 mV. ss_cold open.
+     - Met on the schematic at ss_cold in the CI sign-off run: dropout 133.5 mV, and at the 1% point GATE is 27 mV, the source device has 9.5 mV, sense_lim carries 34 uA and the tail has 121 mV. Extracted pass array open.
    * - R7
      - high
      - The FB node was missing from the pole budget, and a break at FB would report about 53 degrees where the loop has 34 to 41.
@@ -67,7 +67,7 @@ Findings on the first plan
    * - R9
      - medium
      - A clocked transistor-level sequencer in every bench would take 110 to 270 CPU-minutes.
-     - The clock runs only in the benches that wake up the macro, and stops after 100 cycles in those that measure after the count.
+     - The clock runs only in the wake bench. Every other bench holds it, and those that regulate set the limit level from the bench.
      - bench wall times in the README's CI table
      - CI took 52 minutes on 8 cores, over the 30 aimed at; the bench times are in the README. Open.
    * - R10
@@ -75,7 +75,7 @@ Findings on the first plan
      - At ff, 85 C, no load, EAO sat at 0.15 V, the worst margin was at a load the plan did not run, and an operating point converged to VOUT at -4.9 V.
      - Nine loads; every operating-point bench checks VOUT and the divider current before it measures.
      - loop bench over nine loads; accuracy bench printing EAO at no load
-     - Met at tt: the return ratio is at most 0.088 at dc and 0.008 at the crossover over the nine loads. Corners open.0
+     - Run at tt: nine loads, EAO 0.396 V at no load (block run of the accuracy bench). The loop bench meets 45 degrees at all three corners in the CI sign-off run; EAO at ff_hot has not been read.
 
 Cases from the second reading
 -----------------------------
@@ -98,7 +98,7 @@ Cases from the second reading
      - A pgood threshold of 97% lies inside the legal VOUT range, so a legal part may never raise READY, or drop it during a load step.
      - pgood trips at VOUT 1.08 V (divider tap at VOUT/2.7), below 1.152 V less the 50 mV undershoot and the comparator offset. The timed qualification guarantees the 1% band.
      - pgood block bench (threshold and hysteresis); step bench keeps pgood high
-     - Threshold moved. pgood block bench passes at tt. The step bench does not record pgood yet, so a drop during a step is not tested.
+     - Threshold moved. The pgood block bench figures are those of the block note (run before the level-shifter change, not run again). The step bench does not record pgood yet, so a drop during a step is not tested.
    * - C3
      - At no load the wake-up overshoot bleeds through the divider alone, so VOUT stays over 1% high for hundreds of microseconds after READY.
      - A 1 mA bleed from VOUT while enabled and still at the inrush level (hazwake_dis), included in the wake-up budget.
@@ -108,7 +108,7 @@ Cases from the second reading
      - With VIN present and VDD absent, a low level-shifter output is held only by charge and can drift high in milliseconds.
      - A VIN-domain keeper on OUT gated by OUTB, and a weak bias of OUTB towards VIN, so OUT low is the only stable state without VDD.
      - ls_powerup block bench: VDD at 0 V, OUT forced high, must return low
-     - Keeper and bias built. ls_powerup passes at tt (returns low from a forced high start). The macro had started with en_hv high in the powerup bench, fixed with output inverters (see the level-shifter note).
+     - Keeper and bias built. The project's row ls_off_without_vdd (ls_powerup bench, latch started in the wrong state, VDD at 0 V) passes at all three corners in the CI sign-off run. The macro had started with en_hv high in the powerup bench, fixed with output inverters (see the level-shifter note).
    * - C5
      - The quiescent bench could read VIN current while the pass is off after a no-load wake-up, and miss the divider's share.
      - The quiescent bench starts from an operating point in regulation and refuses to print its figure unless the output capacitor's current is below a tenth of the divider's.

@@ -47,7 +47,7 @@ Figures at the typical corner (tt, VIN 1.8 V, 27 C, VDD 1.2 V).
 | VIN current into a 0.1 Ohm short at the inrush level (mA) | | 36.2 | limit |
 | VOUT after VIN and VDD ramp with EN low, both orders (mV) | at most 12 | 0.0014 | powerup |
 
-Every figure is from the schematic, with estimated wire loads and the kit's transistor netlists of the sequencer's cells. The bench column names the deck in `benches/`. The figures come from one `signoff run signoff/hazwake_ldo.toml` at the sign-off options of `signoff/hazwake_ldo.toml`, except the two marked as a block run, which came from `tclsh scripts/blockrun.tcl tt benches/accuracy.sp` with the same models and options and no mismatch. Where the limit is set at another corner, that corner's figure is given as well. The other corners of that run are in the pending list and in the design notes.
+Every figure is from the schematic, with estimated wire loads and the kit's transistor netlists of the sequencer's cells. The bench column names the deck in `benches/`. The figures come from `signoff run signoff/hazwake_ldo.toml` as `.ci/run` ran it on a clean clone (the CI run timed below), at the sign-off options of `signoff/hazwake_ldo.toml`, except the two marked as a block run, which came from `tclsh scripts/blockrun.tcl tt benches/accuracy.sp` with the same models and options and no mismatch. Where the limit is set at another corner, that corner's figure is given as well. The other corners of that run are in the pending list and in the design notes.
 
 The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`.
 
