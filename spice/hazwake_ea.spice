@@ -25,7 +25,7 @@ xclp SAB_GATE VIN cap_cmim w=80u l=80u $ about 10 pF, corner near 20 kHz
 xab_diode SAB_IN SAB_IN GND GND sg13_hv_nmos w=8u l=2u ng=2 $ takes the sense current, 17 uA at 20 mA
 xab_mirror ab_m SAB_IN GND GND sg13_hv_nmos w=4u l=2u ng=1 $ 1:2
 xab_clamp ab_p VBN ab_m GND sg13_hv_nmos w=16u l=8u ng=8 $ eight nmos units, clamps the adaptive share at 8 uA
-xab_pdiode ab_p ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2
+xab_pdiode ab_p ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2 $ diode of the 1:1 mirror into the tail, sized as xab_pmirror
 xab_pmirror TAIL ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2 $ 1:1 into the tail
 
 * power-down
