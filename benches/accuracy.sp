@@ -1,5 +1,6 @@
 hazwake_ldo output voltage over line and load, ideal reference
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2 iload=0
 .include supplies.sp
 .include regulating.sp

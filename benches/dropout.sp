@@ -1,5 +1,6 @@
 hazwake_ldo dropout at 20 mA, VIN ramped down slowly from regulation
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2
 * VIN falls at 2 mV/us from the corner's value
 vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 220u 1.15)

@@ -1,5 +1,6 @@
 hazwake_ldo current limit at both levels, with VOUT held below regulation
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2 vforce=0.6 rel=1.2 en0=1.2
 .include supplies.sp
 

@@ -1,5 +1,6 @@
 hazwake_ldo main loop gain broken at VOUT, and the adaptive path's return ratio
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param iload=0 vlogic=1.2
 .include supplies.sp
 .include regulating.sp

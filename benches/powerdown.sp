@@ -1,5 +1,6 @@
 hazwake_ldo power-down current and output discharge with EN low
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2
 .include supplies.sp
 

@@ -1,5 +1,6 @@
 hazwake_ldo supplies ramping with EN low, in both orders
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2 tvin=1u tvdd=50u
 
 * VIN and VDD ramp in 10 us, in the order the parameters give

@@ -1,5 +1,6 @@
 hazwake_ldo supply rejection at 20 mA
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2
 .include supplies.sp
 .include regulating.sp

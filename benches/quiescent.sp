@@ -1,5 +1,6 @@
 hazwake_ldo quiescent current at no load, read at the end of a transient
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2
 .include supplies.sp
 .include regulating.sp

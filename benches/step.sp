@@ -1,5 +1,6 @@
 hazwake_ldo undershoot for a 1 mA to 20 mA load step with a 1 us edge
 .include ../spice/hazwake_ldo.spice
+.include ../build/hazwake_seq.spice
 .param vlogic=1.2
 .include supplies.sp
 .include regulating.sp

@@ -9,7 +9,6 @@
 .include hazwake_pgood.spice
 .include hazwake_ls.spice
 .include hazwake_dis.spice
-.include ../build/hazwake_seq.spice
 
 * The loop breaks are brought out as ports, so the loop and limit benches open
 * them on this same netlist: DIVTOP is the divider top, SAB_DRV and SLIM_DRV the

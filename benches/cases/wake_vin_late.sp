@@ -1,5 +1,6 @@
 hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
 .include ../../spice/hazwake_ldo.spice
+.include ../../build/hazwake_seq.spice
 .param ten=2.25u rload=1.2k vlogic=1.2
 
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
