@@ -6,8 +6,10 @@ hazwake_ldo output voltage over line and load, ideal reference
 .include regulating.sp
 
 * enabled, clock held, normal limit level
-ven en 0 {vlogic}
-vclk clk 0 0
+ven en_s 0 {vlogic}
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 vrel rel_ls 0 {vlogic}
 
 xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open

@@ -5,7 +5,8 @@ hazwake_ldo dropout at 20 mA, VIN ramped down slowly from regulation
 * VIN falls at 2 mV/us from the corner's value
 vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 220u 1.15)
 rvin vin_s vin 0.1
-vvdd vdd 0 {vlogic}
+vvdd vdd_s 0 {vlogic}
+rvdd vdd_s vdd 0.1
 iibias 0 ibias 1u
 ribias ibias 0 100meg
 vvref vref_s 0 0.4
@@ -15,8 +16,10 @@ resr esr esl 10m
 lesl esl 0 1n
 
 * enabled, clock held, normal limit level as after the count
-ven en 0 {vlogic}
-vclk clk 0 0
+ven en_s 0 {vlogic}
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 vrel rel_ls 0 {vlogic}
 
 xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open

@@ -5,8 +5,10 @@ hazwake_ldo current limit at both levels, with VOUT held below regulation
 .include supplies.sp
 
 * enabled, clock held, the limit level set from the bench
-ven en 0 pwl(0 {en0} 2.25u {en0} 2.252u {vlogic})
-vclk clk 0 0
+ven en_s 0 pwl(0 {en0} 2.25u {en0} 2.252u {vlogic})
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 vrel rel_ls 0 {rel}
 
 xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open

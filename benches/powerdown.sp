@@ -5,8 +5,10 @@ hazwake_ldo power-down current and output discharge with EN low
 .include supplies.sp
 
 * disabled, clock held, the sequencer in reset
-ven en 0 0
-vclk clk 0 0
+ven en_s 0 0
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 cready ready 0 20f

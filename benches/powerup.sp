@@ -6,15 +6,18 @@ hazwake_ldo supplies ramping with EN low, in both orders
 * VIN and VDD ramp in 10 us, in the order the parameters give
 vvin vin_s 0 pwl(0 0 {tvin} 0 {tvin+10u} {vdd})
 rvin vin_s vin 0.1
-vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vlogic})
+vvdd vdd_s 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vlogic})
+rvdd vdd_s vdd 0.1
 iibias 0 ibias 1u
 ribias ibias 0 100meg
 vvref vref_s 0 0.4
 rvref vref_s vref 1k
 
 * EN low, clock held
-ven en 0 0
-vclk clk 0 0
+ven en_s 0 0
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 cready ready 0 20f

@@ -1,10 +1,9 @@
 * supplies and references of every bench
-* VDD comes straight from its source: with 0.1 ohm in series, the clock edges
-* of the sequencer stopped the runs with "timestep too small" at node vin.
 
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
-vvdd vdd 0 {vlogic}
+vvdd vdd_s 0 {vlogic}
+rvdd vdd_s vdd 0.1
 iibias 0 ibias 1u
 ribias ibias 0 100meg
 vvref vref_s 0 0.4

@@ -8,8 +8,10 @@ hazwake_ldo wake-up at 1 mA with the sequencer clocked
 * enable and clock with 2 ns edges, straight from their sources: a series
 * resistance at the clock pin stopped runs at clock edges (see the note on the
 * sequencer's timestep failure)
-ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
-vclk clk 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
+ren en_s en 50
+vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 

@@ -6,8 +6,10 @@ hazwake_ldo wake-up at 1 mA with CLK held low
 .include ../supplies.sp
 
 * enable with a 2 ns edge, and the clock held low
-ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
-vclk clk 0 0
+ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 

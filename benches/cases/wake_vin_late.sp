@@ -6,7 +6,8 @@ hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
 vvin vin_s 0 pwl(0 0 {ten+100u} 0 {ten+110u} {vdd})
 rvin vin_s vin 0.1
-vvdd vdd 0 {vlogic}
+vvdd vdd_s 0 {vlogic}
+rvdd vdd_s vdd 0.1
 iibias 0 ibias 1u
 ribias ibias 0 100meg
 vvref vref_s 0 0.4
@@ -17,8 +18,10 @@ resr esr esl 10m
 lesl esl 0 1n
 
 * enable and clock with 2 ns edges, straight from their sources
-ven en 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
-vclk clk 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
+ren en_s en 50
+vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
 
