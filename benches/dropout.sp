@@ -1,9 +1,11 @@
-hazwake_ldo dropout at 20 mA, VIN ramped down slowly from regulation
+hazwake_ldo dropout at 20 mA, VIN ramped slowly through the dropout point
 .include ../spice/hazwake_ldo.spice
 .include ../build/hazwake_seq.spice
 .param vlogic=1.2
-* VIN falls at 2 mV/us from the corner's value
-vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 220u 1.15)
+
+* VIN holds the corner's value, falls fast to 1.45 V, then at 0.1 mV/us to 1.3 V,
+* so the output capacitor carries about 0.1 mA at the dropout point
+vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 40u 1.45 1540u 1.3)
 rvin vin_s vin 0.1
 vvdd vdd_s 0 {vlogic}
 rvdd vdd_s vdd 0.1
@@ -11,7 +13,8 @@ iibias 0 ibias 1u
 ribias ibias 0 100meg
 vvref vref_s 0 0.4
 rvref vref_s vref 1k
-cout vout esr 1u
+vcap vout capn 0
+cout capn esr 1u
 resr esr esl 10m
 lesl esl 0 1n
 
@@ -34,20 +37,33 @@ iload vout 0 20m
 .nodeset v(xdut.en_hvb)=0 v(xdut.lim_hvb)=0
 
 .control
-save v(vout) v(vin) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
-tran 200n 220u
+save v(vout) v(vin) i(vcap) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
+tran 1u 1540u 0 2u
 meas tran vreg avg v(vout) from=10u to=20u
 let vdrop = 0.99*vreg
-meas tran tdrop when v(vout)=vdrop fall=1 from=20u
+meas tran tdrop when v(vout)=vdrop fall=1 from=40u
+if tdrop < 40u
+  echo "Error: VOUT did not fall 1% below regulation on the slow ramp"
+  quit 1
+end
 meas tran vin_at find v(vin) at=tdrop
 meas tran vout_at find v(vout) at=tdrop
+meas tran icap_at find i(vcap) at=tdrop
 meas tran gate_at find v(xdut.gate) at=tdrop
 meas tran vds_cs_at find v(xdut.xdrv.src) at=tdrop
 meas tran islim_at find i(vslim) at=tdrop
 meas tran tail_at find v(xdut.xea.tail) at=tdrop
+
+* The pass must carry the load at the dropout point, so the run fails where
+* the output capacitor supplies more than 0.2 mA of it.
+let cap_ma = icap_at*1e3
+if abs(cap_ma) > 0.2
+  echo "Error: output capacitor carries $&cap_ma mA at the dropout point"
+  quit 1
+end
 let dropout_mv = (vin_at - vout_at)*1e3
 let tail_vsd = vin_at - tail_at
 let sense_lim_ua = islim_at*1e6
-print dropout_mv gate_at vds_cs_at sense_lim_ua tail_vsd
+print dropout_mv cap_ma gate_at vds_cs_at sense_lim_ua tail_vsd
 .endc
 .end

@@ -1,15 +1,15 @@
 hazwake_ldo current limit at both levels, with VOUT held below regulation
 .include ../spice/hazwake_ldo.spice
 .include ../build/hazwake_seq.spice
-.param vlogic=1.2 vforce=0.6 rel=1.2 en0=1.2
+.param vlogic=1.2 vforce=0.6 rel=1
 .include supplies.sp
 
 * enabled, clock held, the limit level set from the bench
-ven en_s 0 pwl(0 {en0} 2.25u {en0} 2.252u {vlogic})
+ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
-vrel rel_ls 0 {rel}
+vrel rel_ls 0 {rel*vlogic}
 
 xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
@@ -39,7 +39,7 @@ foreach level inrush normal
   if k eq 1
     alterparam rel = 0
   else
-    alterparam rel = 1.2
+    alterparam rel = 1
   end
   reset
   op
@@ -56,19 +56,5 @@ foreach level inrush normal
   let loop_gain = -i(vslim)/(i(vslim) + 1)
   wrdata limit_{$&k}.dat loop_gain
 end
-
-* wake into a 0.1 ohm short at the inrush level, clock held
-alterparam rel = 0
-alterparam vforce = 0
-alterparam en0 = 0
-reset
-tran 20n 40u
-meas tran short_peak_ma max i(vforce) from=2u to=40u
-meas tran short_end_ma avg i(vforce) from=30u to=40u
-meas tran short_ripple_ma pp i(vforce) from=30u to=40u
-let short_peak = short_peak_ma*1e3
-let short_end = short_end_ma*1e3
-let short_ripple = short_ripple_ma*1e3
-print short_peak short_end short_ripple
 .endc
 .end

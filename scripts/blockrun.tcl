@@ -41,16 +41,28 @@ proc spice_options {path} {
     return $options
 }
 
+# BLOCKRUN_SEED=N draws mismatch sample N from the kit's statistical sections
+set seed 1
+set statistical ""
+if {[info exists env(BLOCKRUN_SEED)] && $env(BLOCKRUN_SEED) ne ""} {
+    set seed $env(BLOCKRUN_SEED)
+    if {![string is integer -strict $seed] || $seed < 1} {
+        puts stderr "BLOCKRUN_SEED must be a whole number of 1 or more"
+        exit 2
+    }
+    set statistical _mismatch
+}
+
 set header [list \
-    ".lib $models/cornerMOSlv.lib mos_$process" \
-    ".lib $models/cornerMOShv.lib mos_$process" \
-    ".lib $models/cornerRES.lib res_[dict get $c res]" \
-    ".lib $models/cornerCAP.lib cap_[dict get $c cap]" \
-    ".lib $models/cornerHBT.lib hbt_[dict get $c hbt]" \
+    ".lib $models/cornerMOSlv.lib mos_$process$statistical" \
+    ".lib $models/cornerMOShv.lib mos_$process$statistical" \
+    ".lib $models/cornerRES.lib res_[dict get $c res]$statistical" \
+    ".lib $models/cornerCAP.lib cap_[dict get $c cap]$statistical" \
+    ".lib $models/cornerHBT.lib hbt_[dict get $c hbt]$statistical" \
     ".lib $models/cornerDIO.lib $dio" \
     ".include $models/sg13g2_bondpad.lib" \
     ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
-    ".option seed=1" \
+    ".option seed=$seed" \
     ".option [spice_options $root/signoff/hazwake_ldo.toml]" \
     ".temp [dict get $c temp]"]
 

@@ -2,16 +2,16 @@
 
 .subckt hazwake_ilim VIN GND SLIM_IN V_CS VBP VBN LIM_HVB EN_HVB VCAS
 
-* sense current, 1:240 of the pass, scaled down 100:1
-xs_diode SLIM_IN SLIM_IN GND GND sg13_hv_nmos w=200u l=1u ng=100 $ 150 uA at the inrush limit, 100 fingers
-xs_mirror V_CS SLIM_IN GND GND sg13_hv_nmos w=2u l=1u ng=1 $ one finger, 1:100
+* sense current, 1:240 of the pass, scaled down 25:1
+xs_diode SLIM_IN SLIM_IN GND GND sg13_hv_nmos w=200u l=4u ng=100 $ 100 fingers of 2u/4u, 150 uA at the inrush limit
+xs_mirror V_CS SLIM_IN GND GND sg13_hv_nmos w=8u l=4u ng=4 $ four fingers, 1:25, 32 um2 for about 2% at 1 sigma
 
-* reference into V_CS, 4 pmos units, 48 mA of pass current at the normal level
-xref V_CS VBP VIN VIN sg13_hv_pmos w=8u l=10u ng=4 $ 2 uA
+* reference into V_CS, 16 pmos units, 48 mA of pass current at the normal level
+xref V_CS VBP VIN VIN sg13_hv_pmos w=32u l=10u ng=16 $ 8 uA, 320 um2
 
 * inrush level: a replica of the driver source device takes part of the
 * reference, which lowers the limit and clamps V_CS before the sense loop acts
-xrep rep_d V_CS GND GND sg13_hv_nmos w=1u l=3u ng=1 $ replica of the driver source device, set by simulation
+xrep rep_d V_CS GND GND sg13_hv_nmos w=8u l=6u ng=4 $ four fingers of 2u/6u, 48 um2, its share of the reference set by simulation
 xrep_sel V_CS LIM_HVB rep_d GND sg13_hv_nmos w=2u l=0.45u ng=1 $ on at the inrush level only
 
 * loop capacitor, and the release ramp from ground
