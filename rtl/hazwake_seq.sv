@@ -13,9 +13,7 @@ module hazwake_seq #(
     output logic ready
 );
 
-    // the count stops one past the release count, where ready is armed
-    localparam int COUNT_LAST = RELEASE_COUNT + 1;
-    localparam int COUNT_WIDTH = $clog2(COUNT_LAST + 1);
+    localparam int COUNT_WIDTH = $clog2(RELEASE_COUNT + 1);
     localparam int QUALIFY_WIDTH = $clog2(QUALIFY_COUNT + 1);
 
     logic [1:0] reset_sync;
@@ -24,7 +22,7 @@ module hazwake_seq #(
     logic pgood_stable;
     logic [COUNT_WIDTH-1:0] count;
     logic [QUALIFY_WIDTH-1:0] qualify;
-    logic armed;
+    logic count_done;
     logic qualified_next;
 
     // reset synchroniser, cleared at once by en low
@@ -44,16 +42,20 @@ module hazwake_seq #(
     // release count, saturating
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) count <= '0;
-        else if (count != COUNT_WIDTH'(COUNT_LAST)) count <= count + 1'b1;
+        else if (count != COUNT_WIDTH'(RELEASE_COUNT)) count <= count + 1'b1;
     end
 
+    // true on the edge that brings the count to RELEASE_COUNT, and after it
+    assign count_done = count >= COUNT_WIDTH'(RELEASE_COUNT - 1);
+
     // Release is a flop of its own, because a decode of the count can
-    // glitch and would briefly select the normal current limit.
+    // glitch and would briefly select the normal current limit. It waits
+    // for pgood_stable, so a wake-up whose VIN comes late stays at the
+    // inrush level, and once set it holds until reset.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) rel <= 1'b0;
-        else rel <= count >= COUNT_WIDTH'(RELEASE_COUNT - 1);
+        else if (count_done && pgood_stable) rel <= 1'b1;
     end
-    assign armed = count == COUNT_WIDTH'(COUNT_LAST);
 
     // consecutive cycles of pgood, saturating
     always_ff @(posedge clk or negedge reset_n) begin
@@ -67,7 +69,7 @@ module hazwake_seq #(
     assign qualified_next = qualify >= QUALIFY_WIDTH'(QUALIFY_COUNT - 1);
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) ready <= 1'b0;
-        else ready <= armed && qualified_next && pgood_stable && pgood_sync[0];
+        else ready <= rel && qualified_next && pgood_stable && pgood_sync[0];
     end
 
 endmodule

@@ -8,10 +8,11 @@ module hazwake_seq_tb;
 
     // edges from the first clk edge that sees en high
     localparam int RELEASE_EDGE = RELEASE_COUNT + 2;
-    localparam int READY_DELAY = 2;
+    localparam int READY_DELAY = 1;
 
     // edges from the first clk edge that sees pgood high
     localparam int QUALIFY_EDGE = QUALIFY_COUNT + 2;
+    localparam int PGOOD_RELEASE_EDGE = 3;
 
     logic clk;
     logic en;
@@ -91,11 +92,11 @@ module hazwake_seq_tb;
         check(rel, 1'b0, "rel held in reset with the clock running");
         check(ready, 1'b0, "ready held in reset with the clock running");
 
-        // release and ready at their exact edges, pgood qualified early
+        // pgood before the count: release at the count, ready one edge later
         en = 1'b1;
         expect_rel_at(RELEASE_EDGE, "first wake");
         check(ready, 1'b0, "ready together with rel");
-        expect_ready_at(READY_DELAY, "two edges after rel");
+        expect_ready_at(READY_DELAY, "one edge after rel");
         cycles(20);
         check(rel, 1'b1, "rel stays high");
         check(ready, 1'b1, "ready stays high");
@@ -136,14 +137,74 @@ module hazwake_seq_tb;
         #(HALF_PERIOD / 2);
         cycles(5);
 
-        // ready waits for qualification after release
+        // VIN late: release waits for pgood after the count
         pgood = 1'b0;
         en = 1'b1;
-        expect_rel_at(RELEASE_EDGE, "pgood low");
-        cycles(30);
-        check(ready, 1'b0, "ready with pgood low");
+        cycles(RELEASE_EDGE + 30);
+        check(rel, 1'b0, "rel with pgood low after the count");
+        check(ready, 1'b0, "ready with pgood low after the count");
         pgood = 1'b1;
-        expect_ready_at(QUALIFY_EDGE, "pgood late");
+        expect_rel_at(PGOOD_RELEASE_EDGE, "pgood after the count");
+        check(ready, 1'b0, "ready together with a late rel");
+        expect_ready_at(QUALIFY_EDGE - PGOOD_RELEASE_EDGE, "pgood after the count");
+        disable_now("pgood after the count");
+        cycles(3);
+
+        // pgood during the count but too late to qualify by the release
+        pgood = 1'b0;
+        en = 1'b1;
+        cycles(50);
+        pgood = 1'b1;
+        expect_rel_at(RELEASE_EDGE - 50, "pgood during the count");
+        expect_ready_at(QUALIFY_EDGE - (RELEASE_EDGE - 50), "pgood during the count");
+        disable_now("pgood during the count");
+        cycles(3);
+
+        // pgood lost before the count, back after it
+        en = 1'b1;
+        cycles(60);
+        pgood = 1'b0;
+        cycles(RELEASE_EDGE);
+        check(rel, 1'b0, "rel with pgood lost before the count");
+        pgood = 1'b1;
+        expect_rel_at(PGOOD_RELEASE_EDGE, "pgood back after the count");
+        expect_ready_at(QUALIFY_EDGE - PGOOD_RELEASE_EDGE, "pgood back after the count");
+
+        // pgood dropping after ready keeps rel and clears ready
+        pgood = 1'b0;
+        cycles(2);
+        check(ready, 1'b0, "ready after pgood dropped");
+        cycles(100);
+        check(rel, 1'b1, "rel long after pgood dropped");
+        check(ready, 1'b0, "ready long after pgood dropped");
+        pgood = 1'b1;
+        expect_ready_at(QUALIFY_EDGE, "pgood back after a drop");
+
+        // en low for one clock mid-count restarts from reset
+        disable_now("wake-up of ready");
+        cycles(3);
+        en = 1'b1;
+        cycles(40);
+        #(HALF_PERIOD / 2) en = 1'b0;
+        #1 check_known("en low for one clock mid-count");
+        #(HALF_PERIOD / 2 - 1);
+        cycle();
+        #(HALF_PERIOD / 2) en = 1'b1;
+        #(HALF_PERIOD / 2);
+        expect_rel_at(RELEASE_EDGE, "after en low for one clock mid-count");
+        expect_ready_at(READY_DELAY, "after en low for one clock mid-count");
+        disable_now("en low for one clock mid-count");
+        cycles(3);
+
+        // en low for less than a clock mid-count, between two edges
+        en = 1'b1;
+        cycles(40);
+        #200 en = 1'b0;
+        #1 check_known("en low for 100 ns mid-count");
+        #99 en = 1'b1;
+        #200;
+        expect_rel_at(RELEASE_EDGE, "after en low for 100 ns mid-count");
+        expect_ready_at(READY_DELAY, "after en low for 100 ns mid-count");
 
         // en falling mid-count restarts the count
         disable_now("wake-up of ready");
