@@ -20,11 +20,22 @@ cready ready 0 20f
 .control
 save v(vout) i(vvin) i(vvdd)
 tran 100n 1m
-let ioff = -i(vvin) - i(vvdd)
-meas tran ioff_end avg ioff from=0.9m to=1m
+let ivin = -i(vvin)
+let ivdd = -i(vvdd)
+let ivin_end = -1e30
+let ivdd_end = -1e30
+let vout_end = -1e30
+meas tran ivin_end avg ivin from=0.9m to=1m
+meas tran ivdd_end avg ivdd from=0.9m to=1m
 meas tran vout_end find v(vout) at=1m
-let ioff_na = ioff_end*1e9
+if ivin_end = -1e30 | ivdd_end = -1e30 | vout_end = -1e30
+  echo "Error: a measure failed"
+  quit 1
+end
+let ioff_vin_na = ivin_end*1e9
+let ioff_vdd_na = ivdd_end*1e9
+let ioff_na = ioff_vin_na + ioff_vdd_na
 let vout_mv = vout_end*1e3
-print ioff_na vout_mv
+print ioff_na ioff_vin_na ioff_vdd_na vout_mv
 .endc
 .end

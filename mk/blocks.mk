@@ -1,4 +1,4 @@
-BLOCK_MEASURE_TESTS = ls pgood dis
+BLOCK_MEASURE_TESTS = ls pgood dis psw
 TESTS += block-measure-tests
 
 # known-answer tests of the block benches' measurements, no kit needed

@@ -141,7 +141,8 @@ proc net_name {bit} {
 }
 
 # cells
-set instances {}
+set records {}
+set drivers [dict create]
 set pin_count [dict create]
 set index 0
 dict for {cell_name cell} [dict get $module cells] {
@@ -149,11 +150,18 @@ dict for {cell_name cell} [dict get $module cells] {
     if {![dict exists $library $type]} {
         fail "cell $type of $cell_name is not in $cell_path"
     }
+    if {![dict exists $cell port_directions]} {
+        fail "cell $type ($cell_name) has no port directions"
+    }
+    set directions [dict get $cell port_directions]
     set connections [dict get $cell connections]
     set order [dict get $library $type]
     dict for {port bits} $connections {
         if {$port ni $order || $port in $supplies} {
             fail "port $port of $type is not in its .subckt line"
+        }
+        if {![dict exists $directions $port]} {
+            fail "port $port of $type ($cell_name) has no direction"
         }
     }
     set nets {}
@@ -174,11 +182,14 @@ dict for {cell_name cell} [dict get $module cells] {
         set net [net_name $bit]
         lappend nets $net
         dict incr pin_count $net
+        if {[dict get $directions $port] eq "output"} {
+            dict lappend drivers $net $index
+        }
     }
+    lappend records [list $index $nets $type]
     incr index
-    lappend instances "x$index $nets $type"
 }
-if {[llength $instances] == 0} {
+if {[llength $records] == 0} {
     fail "module hazwake_seq has no cells"
 }
 
@@ -187,6 +198,28 @@ dict for {pin port} $pins {
     if {![dict exists $pin_count $pin]} {
         fail "pin $pin reaches no cell"
     }
+}
+
+# The cells that drive the output pins are named after them (xrelease,
+# xready), so a bench can set their storage nodes whatever the synthesis
+# order. The others are numbered in the netlist's order.
+set instance_names [dict create]
+dict for {pin port} $pins {
+    if {[dict get $rtl_ports $port direction] ne "output"} continue
+    set driving [expr {[dict exists $drivers $pin] ? [dict get $drivers $pin] : {}}]
+    if {[llength $driving] != 1} {
+        fail "output pin $pin is driven by [llength $driving] cells"
+    }
+    dict set instance_names [lindex $driving 0] x$pin
+}
+set instances {}
+foreach record $records {
+    lassign $record index nets type
+    set name x[expr {$index + 1}]
+    if {[dict exists $instance_names $index]} {
+        set name [dict get $instance_names $index]
+    }
+    lappend instances "$name $nets $type"
 }
 
 set lines [list \

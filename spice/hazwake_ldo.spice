@@ -9,16 +9,22 @@
 .include hazwake_pgood.spice
 .include hazwake_ls.spice
 .include hazwake_dis.spice
+.include hazwake_psw.spice
 
 * The loop breaks are brought out as ports, so the loop and limit benches open
 * them on this same netlist: DIVTOP is the divider top, SAB_DRV and SLIM_DRV the
 * sense cascode drains, SAB_EA and SLIM_IN the inputs that take their currents.
-* REL_SEQ is the sequencer's release output and REL_LS the level shifter's input,
+* REL_SEQ is the isolated release output and REL_LS the level shifter's input,
 * so a bench that starts from an operating point can set the limit level.
 .subckt hazwake_ldo_open VIN VDD GND VREF IBIAS EN CLK VOUT READY DIVTOP SAB_DRV SAB_EA SLIM_DRV SLIM_IN REL_SEQ REL_LS
 
-* logic and level shifting
-xseq CLK EN pgood_lv REL_SEQ READY VDD GND hazwake_seq
+* switched sequencer supply and isolation
+xpsw VDD GND EN pgood_lv vdd_seq en_seq pgood_seq rel_core rdy_core REL_SEQ READY hazwake_psw
+xseq CLK en_seq pgood_seq rel_core rdy_core vdd_seq GND hazwake_seq
+cw_rel_core rel_core GND 5f $ route from the sequencer to the isolation gates
+cw_rdy_core rdy_core GND 5f $ as cw_rel_core
+
+* level shifting
 xls_en EN VDD VIN GND en_hv en_hvb hazwake_ls
 xls_lim REL_LS VDD VIN GND lim_hv lim_hvb hazwake_ls
 
