@@ -23,18 +23,11 @@ xpu q qb VIN VIN sg13_hv_pmos w=0.5u l=3u
 xkeep q qb GND GND sg13_hv_nmos w=0.5u l=1u
 
 * qb bias without VDD
-* qb gets a bias towards VIN instead of a keeper, so q low is the only stable state with
-* VDD at 0 V. in normal use the chain conducts only with IN high and VIN above about 2 V.
-* diode drop keeps the chain under 50 nA at vin 3.3 v, vdd 1.08 v
-xbiasd VIN nbd nbd VIN sg13_hv_pmos w=0.3u l=10u
-* four of l=10u, the longest in the model range, for at most 50 nA
-xbias1 nbd VDD nb1 VIN sg13_hv_pmos w=0.3u l=10u
-* chain, as xbias1
-xbias2 nb1 VDD nb2 VIN sg13_hv_pmos w=0.3u l=10u
-* chain, as xbias1
-xbias3 nb2 VDD nb3 VIN sg13_hv_pmos w=0.3u l=10u
-* chain, as xbias1
-xbias4 nb3 VDD qb VIN sg13_hv_pmos w=0.3u l=10u
+* A single device, so the bias has no inner node. A chain of a diode and four
+* devices under 50 nA left its inner nodes to picoamperes below VIN of about
+* VDD plus three thresholds, and dc sweeps of the macro stopped there.
+* l=10u, the longest in the model range; about 0.2 uA with IN high at VIN 3.3 V
+xbias qb VDD VIN VIN sg13_hv_pmos w=0.3u l=10u
 
 * power-up skew
 * about 40 ff, pulls qb up with a fast vin ramp against about 20 ff of load on q
