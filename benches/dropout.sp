@@ -1,6 +1,6 @@
 hazwake_ldo dropout at 20 mA, VIN ramped slowly through the dropout point
 .include ../spice/hazwake_ldo.spice
-.include ../build/hazwake_seq.spice
+.include ../spice/hazwake_seq_event.spice
 .param vlogic=1.2
 
 * VIN holds the corner's value, falls fast to 1.45 V, then at 0.1 mV/us to 1.3 V,
@@ -37,9 +37,22 @@ iload vout 0 20m
 .nodeset v(xdut.en_hvb)=0 v(xdut.lim_hvb)=0
 
 .control
-save v(vout) v(vin) i(vcap) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
+save v(vout) v(vin) i(vcap) i(vvin) i(vdiv) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
 tran 1u 1540u 0 2u
+
+* in regulation at the corner's VIN before the ramp, with the pass carrying
+* the load and the divider current
 meas tran vreg avg v(vout) from=10u to=20u
+meas tran idiv avg i(vdiv) from=10u to=20u
+meas tran iin avg i(vvin) from=10u to=20u
+meas tran icap_before avg i(vcap) from=10u to=20u
+let iin_excess = -iin - 20m - idiv
+print vreg idiv iin_excess icap_before
+if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin_excess < 0 or abs(icap_before) > 1u
+  echo "Error: the run did not start in regulation"
+  quit 1
+end
+
 let vdrop = 0.99*vreg
 meas tran tdrop when v(vout)=vdrop fall=1 from=40u
 if tdrop < 40u

@@ -28,8 +28,9 @@ lbrk brk vout 1p
 vsab sab_drv sab_ea dc 0
 iinj 0 sab_ea dc 0 ac 0
 
-* KLU takes the ac and dc sweeps of this netlist about three times faster
-.option klu
+* KLU takes the ac sweeps of this netlist about three times faster, and
+* keepopinfo keeps each run's operating point for the check below
+.option klu keepopinfo
 
 .control
 set wr_singlescale
@@ -39,20 +40,25 @@ let k = 0
 foreach load 0 10u 100u 1m 2m 5m 10m 14m 20m
   let k = k + 1
   alter iload dc = $load
-  op
-  let idiv = -i(vinj)
-  let vreg = v(vout)
-  print vreg idiv
-  if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u
-    echo "Error: operating point out of regulation at $load"
-    quit 1
-  end
   alter lbrk = 1p
   alter vinj acmag = 1
   alter iinj acmag = 0
   ac dec 20 10 100meg
   let loop_gain = -v(brk)/v(divtop)
   set main = $curplot
+
+  * the operating point of that run, which must regulate with the pass
+  * carrying the load and the divider current
+  setplot previous
+  let idiv = -i(vinj)
+  let vreg = v(vout)
+  let iin_excess = -i(vvin) - $load - idiv
+  print vreg idiv iin_excess
+  if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin_excess < 0
+    echo "Error: operating point out of regulation at $load"
+    quit 1
+  end
+  setplot $main
 
   * the returned current against the current that entered the diode
   alter lbrk = 1e12
