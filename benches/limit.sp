@@ -1,10 +1,10 @@
-hazwake_ldo current limit at both levels, with VOUT held below regulation
+hazwake_ldo current limit at one level, with VOUT held below regulation
 .include ../spice/hazwake_ldo.spice
-.include ../build/hazwake_seq.spice
+.include ../spice/hazwake_seq_event.spice
 .param vlogic=1.2 vforce=0.6 rel=1
 .include supplies.sp
 
-* enabled, clock held, the limit level set from the bench
+* enabled, clock held, the limit level set from the bench (rel 0 inrush, 1 normal)
 ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
@@ -26,35 +26,27 @@ iinj 0 slim_in dc 0 ac 1
 
 .nodeset v(xdut.en_hvb)=0 v(xdut.v_cs)=0.8
 
+* keepopinfo keeps the ac run's operating point, which gives the limit
+.option keepopinfo
+
 .control
-save v(vout) i(vforce) i(vslim) v(xdut.lim_hv)
+save v(vout) i(vforce) i(vslim) v(rel_ls) v(xdut.lim_hv)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+ac dec 20 1k 1g
+let loop_gain = -i(vslim)/(i(vslim) + 1)
+wrdata case.dat loop_gain
 
-* two levels: release low (inrush), then high (normal)
-let k = 0
-foreach level inrush normal
-  let k = k + 1
-  if k eq 1
-    alterparam rel = 0
-  else
-    alterparam rel = 1
-  end
-  reset
-  op
-  let ilim = i(vforce)
-  print v(xdut.lim_hv) ilim
-  if k eq 1
-    let inrush_ma = ilim*1e3
-    print inrush_ma
-  else
-    let normal_ma = ilim*1e3
-    print normal_ma
-  end
-  ac dec 20 1k 1g
-  let loop_gain = -i(vslim)/(i(vslim) + 1)
-  wrdata limit_{$&k}.dat loop_gain
+setplot previous
+let ilim = i(vforce)
+print v(xdut.lim_hv) ilim
+if v(rel_ls) > 0.1
+  let normal_ma = ilim*1e3
+  print normal_ma
+else
+  let inrush_ma = ilim*1e3
+  print inrush_ma
 end
 .endc
 .end

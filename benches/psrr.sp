@@ -1,6 +1,6 @@
 hazwake_ldo supply rejection at 20 mA
 .include ../spice/hazwake_ldo.spice
-.include ../build/hazwake_seq.spice
+.include ../spice/hazwake_seq_event.spice
 .param vlogic=1.2
 .include supplies.sp
 .include regulating.sp
@@ -18,23 +18,28 @@ cready ready 0 20f
 crel rel_seq 0 5f
 iload vout 0 20m
 
-* KLU takes the ac and dc sweeps of this netlist about three times faster
-.option klu
+* KLU takes the ac sweep of this netlist about three times faster, and
+* keepopinfo keeps its operating point for the check below
+.option klu keepopinfo
 
 .control
-save v(vout) i(vdiv) v(vin_s)
-op
-let idiv = i(vdiv)
-let vreg = v(vout)
-print vreg idiv
-if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u
-  echo "Error: operating point out of regulation"
-  quit 1
-end
+save v(vout) i(vdiv) i(vvin) v(vin_s)
 alter vvin acmag = 1
 ac dec 20 100 10meg
 let rejection = -db(v(vout)/v(vin_s))
 meas ac psrr_db find rejection at=10k
 meas ac psrr_1mhz_db find rejection at=1meg
+
+* the run's operating point must regulate, with the pass carrying the load
+* and the divider current
+setplot previous
+let idiv = i(vdiv)
+let vreg = v(vout)
+let iin_excess = -i(vvin) - 20m - idiv
+print vreg idiv iin_excess
+if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin_excess < 0
+  echo "Error: operating point out of regulation"
+  quit 1
+end
 .endc
 .end
