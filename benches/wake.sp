@@ -1,16 +1,14 @@
-hazwake_ldo wake-up at 1 mA with the sequencer clocked
+hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_ldo.spice
-.include ../build/hazwake_seq.spice
-.param ten=2.25u rload=1.2k vlogic=1.2
+.include ../spice/hazwake_seq_event.spice
+.param ten=2.25u rload=1.2k clock=1 vlogic=1.2
 
 .include supplies.sp
 
-* enable and clock with 2 ns edges, straight from their sources: a series
-* resistance at the clock pin stopped runs at clock edges (see the note on the
-* sequencer's timestep failure)
+* enable and clock with 2 ns edges through 50 ohm, the clock held low with clock=0
 ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
 ren en_s en 50
-vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+vclk clk_s 0 pulse(0 {clock*vlogic} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 50
 
 xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
@@ -21,7 +19,7 @@ cready ready 0 20f
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
-tran 100n 100u
+tran 100n 160u
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames

@@ -200,14 +200,24 @@ proc measure::mean {times values start end} {
 
 # wake-up
 
-proc measure::wake {times en vout ready iin vlogic} {
+# The wake-up counts from the first rising edge of EN, or with edge last
+# from the last one, where EN was low for a while during a wake-up.
+proc measure::wake {times en vout ready iin vlogic {edge first}} {
     check_lengths $times $en $vout $ready $iin
+    if {$edge ni {first last}} {
+        error "edge must be first or last, not $edge"
+    }
     set threshold [expr {$vlogic / 2.0}]
     set result [dict create t_wake_us failed ready_margin_us failed iin_peak_ma failed]
 
     set t_en [rising_crossing $times $en $threshold]
     if {$t_en eq ""} {
         return $result
+    }
+    if {$edge eq "last"} {
+        while {[set next [rising_crossing $times $en $threshold [expr {$t_en + 1e-12}]]] ne ""} {
+            set t_en $next
+        }
     }
     dict set result t_en $t_en
 

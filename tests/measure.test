@@ -206,6 +206,19 @@ test wake-current-sign {a VIN current of the wrong sign fails} -body {
     dict get [measure::wake $times $en $vout_overshoot $ready_late $negative 1.2] iin_peak_ma
 } -result failed
 
+test wake-last-enable {with edge last the wake-up counts from the last EN edge} -body {
+    set en_twice [pwl {0 0 4e-6 0 6e-6 1.2 8e-6 1.2 8.1e-6 0 9e-6 0 9.1e-6 1.2 1 1.2} $times]
+    set iin_between [pwl {0 1e-6 6.9e-6 1e-6 7e-6 0.050 7.1e-6 1e-6 9.9e-6 1e-6 10e-6 0.045 10.1e-6 0.02 19.9e-6 0.02 20e-6 0.040 20.1e-6 1e-3 1 1e-3} $times]
+    set first [measure::wake $times $en_twice $vout_overshoot $ready_late $iin_between 1.2]
+    set last [measure::wake $times $en_twice $vout_overshoot $ready_late $iin_between 1.2 last]
+    list [near [dict get $first t_wake_us] 43 0.001] [near [dict get $first iin_peak_ma] 50 0.01] \
+        [near [dict get $last t_wake_us] 38.95 0.001] [near [dict get $last iin_peak_ma] 45 0.01]
+} -result {ok ok ok ok}
+
+test wake-edge-name {an edge other than first or last fails} -body {
+    measure::wake $times $en $vout_overshoot $ready_late $iin_first 1.2 second
+} -returnCodes error -result {edge must be first or last, not second}
+
 test wake-lengths {waveforms of unequal length fail} -body {
     measure::wake $times $en [lrange $vout_overshoot 1 end] $ready_late $iin_first 1.2
 } -returnCodes error -match glob -result {waveforms of unequal length*}

@@ -111,6 +111,15 @@ test post-wake-vlogic {EN timed at SIGNOFF_VLOGIC / 2} -body {
     list $code [figures $output {t_wake_us 43.6444 ready_margin_us 25.5556 iin_peak_ma 35}]
 } -result {0 ok}
 
+test post-wake-last {--last-enable with a single EN edge gives the same figures} -body {
+    lassign [post post_wake.tcl [file join $cases wake_good] --last-enable] code output
+    list $code [figures $output {t_wake_us 43.4444 ready_margin_us 26.5556 iin_peak_ma 35}]
+} -result {0 ok}
+
+test post-wake-usage {an unknown argument fails} -body {
+    post post_wake.tcl [file join $cases wake_good] --first
+} -result {1 {Error: usage: post_wake.tcl ?--last-enable?}}
+
 test post-wake-missing {a missing wake.dat fails} -body {
     post post_wake.tcl [folder nothing] {}
 } -match glob -result {1 {Error: no file *wake.dat}}

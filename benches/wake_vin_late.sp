@@ -1,6 +1,6 @@
 hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
-.include ../../spice/hazwake_ldo.spice
-.include ../../build/hazwake_seq.spice
+.include ../spice/hazwake_ldo.spice
+.include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k vlogic=1.2
 
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
@@ -17,7 +17,7 @@ cout capn esr 1u
 resr esr esl 10m
 lesl esl 0 1n
 
-* enable and clock with 2 ns edges, straight from their sources
+* enable and clock with 2 ns edges through 50 ohm
 ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
 ren en_s en 50
 vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
@@ -31,7 +31,7 @@ cready ready 0 20f
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
-tran 100n 220u
+tran 100n 300u
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames
