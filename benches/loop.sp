@@ -32,9 +32,10 @@ lbrk brk vout {adaptive ? 1e12 : 1p}
 vsab sab_drv sab_ea dc 0
 iinj 0 sab_ea dc 0 ac {adaptive}
 
-* KLU takes the ac sweep of this netlist about three times faster, and
-* keepopinfo keeps the run's operating point for the check below
-.option klu keepopinfo
+* keepopinfo keeps the run's operating point for the check below. KLU,
+* three times faster on the ac sweep, lost the operating point of the
+* extracted pass array at no load.
+.option keepopinfo
 
 * One run is one ac sweep, because the sequencer's event view runs one
 * analysis in a process: the main loop at a load writes main.raw, and the

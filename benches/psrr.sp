@@ -18,9 +18,9 @@ cready ready 0 20f
 crel rel_seq 0 5f
 iload vout 0 20m
 
-* KLU takes the ac sweep of this netlist about three times faster, and
-* keepopinfo keeps its operating point for the check below
-.option klu keepopinfo
+* keepopinfo keeps the run's operating point for the check below (no KLU,
+* which lost the operating point of the extracted array in the loop bench)
+.option keepopinfo
 
 .control
 save v(vout) i(vdiv) i(vvin) v(vin_s)
