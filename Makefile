@@ -34,3 +34,13 @@ check: build
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: build deps $(LOGIC_TESTS) $(TESTS) check
+
+# the short benches once at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: build
+	tclsh scripts/crossings.tcl 7
+
+# the wake-up at tt with the sequencer at transistor level, outside CI
+.PHONY: wake-transistor
+wake-transistor: build
+	tclsh scripts/wake_transistor.tcl

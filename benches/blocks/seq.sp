@@ -23,14 +23,15 @@ save v(release) v(ready) i(vvdd)
 tran 100n 100u
 rusage time
 
-* edges at 73.5 us (release) and 75.5 us (ready) from the clock phase
+* edges at 73.5 us (release) and 74.5 us (ready) from the clock phase, pgood
+* stable long before the count
 let half = vlogic_level / 2
 meas tran t_release when v(release)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran release_early max v(release) from=0 to=73u
-meas tran ready_early max v(ready) from=0 to=75u
+meas tran ready_early max v(ready) from=0 to=74u
 meas tran release_end min v(release) from=74u to=100u
-meas tran ready_end min v(ready) from=76u to=100u
+meas tran ready_end min v(ready) from=75u to=100u
 
 * VDD current in reset with the clock low, before en rises
 meas tran idd_reset avg i(vvdd) from=50n to=150n
@@ -42,7 +43,7 @@ let passed = 0
 if t_release > 73u and t_release < 74u
   let passed = passed + 1
 end
-if t_ready > 75u and t_ready < 76u
+if t_ready > 74u and t_ready < 75u
   let passed = passed + 1
 end
 if release_early < low and ready_early < low
