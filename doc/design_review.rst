@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), listed after them. The status is that of the runs named in the README's table of results, schematic at tt.
+The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), and the review of the second revision, after the first landing, raised D1 to D5 from its measurements and E1 to E5 from a reviewer. The status of each is that of the sign-off run named in the README, at the three corners, unless it says otherwise.
 
 Findings on the first plan
 --------------------------
@@ -21,25 +21,25 @@ Findings on the first plan
      - The sense_ab current into the error amplifier's tail is positive feedback. With the load devices at the driver's current density its return ratio reaches 0.9 at 20 mA, and a step rings.
      - Adaptive share clamped at 8 uA (half the tail at 20 mA), low-passed near 20 kHz (800 kohm of rppd into the sense_ab gate, 10 pF to VIN), load devices in weak inversion.
      - loop bench, ab_ratio_dc and ab_ratio_ugf at nine loads
-     - Met at tt: the return ratio is at most 0.088 at dc and 0.008 at the crossover over the nine loads. Corners open.
+     - Met: the return ratio is at most 0.148 at dc (ss_cold) and 0.015 at the crossover (ff_hot) over the nine loads and three corners, on the extracted pass array. The mismatch samples at 20 mA were not run.
    * - R2
      - high
      - With the amplifier saturated, the adaptive current and the limit fight at EAO, so the limit loop has a right-half-plane pole.
      - The limit sets V_CS, the gate of the driver's series source device, so the amplifier is outside the limit loop.
      - limit bench: both levels, limit loop margin, and a wake into a 0.1 ohm short
-     - Met at tt: 34.9 mA and 50.3 mA, limit-loop margin 107 and 88 degrees, 36.2 mA into the short. Corners open.
+     - Met: inrush and normal levels and the limit-loop margin (74 degrees or more) at the three corners, and the short bench (short_current) at 37.8 mA or less. The 1% reference step was not run.
    * - R3
      - high
      - EN just after a CLK edge left the normal level selected for 2 us, and the driver bound exceeded 60 mA before the limit acted.
      - release is low in reset, so the inrush level is the default. V_CS rises from ground at 0.75 V/us on its loop capacitor, and at the inrush level a replica of the driver's source device holds V_CS down.
      - wake bench (peak VIN current); make target wake-cases with EN 10 ns before and after a CLK edge and with CLK held; Icarus reset test
-     - Icarus reset test passes. With CLK held the macro wakes at the inrush level (36.7 mA peak) and READY stays low. The runs with EN 10 ns before and after a CLK edge stopped at a clock edge (ngspice) after the ramp had begun, with 36.3 mA peak up to the stop. Open in the pending list.
+     - Met: rows wake_edge_current and wake_clock_held_current at the three corners (39.1 mA at most), on the event view of the sequencer. Icarus reset test passes.
    * - R4
      - high
      - READY was a timer only, so it rose with VOUT far from regulation under load or with VIN late.
      - READY needs the output-good comparator, through a down shifter that reads low without VIN.
      - make target wake-cases with 10 mA and 20 mA loads and with VIN 100 us late; logic bench case that READY needs pgood
-     - Icarus test passes. With VIN 100 us late READY came 40.2 us after VOUT was within 1%, but the wake ran at the normal level and peaked at 73.2 mA (unmet, fix not built). The 10 mA and 20 mA runs stopped at a clock edge (ngspice) before READY, with READY low up to the stop. Open in the pending list.
+     - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up now stays at the inrush level (finding D3). Icarus test passes.
    * - R5
      - medium
      - The 1% band had no centre, so a corner with a systematic error never entered it.
@@ -51,31 +51,31 @@ Findings on the first plan
      - At the dropout point the pass is in triode while the sense units are saturated, so the limit acts early and the amplifier runs out of headroom.
      - Pass sized for VSG 1.14 V, sense drains held near VOUT by cascodes, input pair W/L 40.
      - dropout bench at ss_cold, printing GATE, the source device's VDS, the sense_lim current and the tail VSD at the 1% point
-     - Met on the schematic at ss_cold in the CI sign-off run: dropout 133.5 mV, and at the 1% point GATE is 27 mV, the source device has 9.5 mV, sense_lim carries 34 uA and the tail has 121 mV. Extracted pass array open.
+     - Met on the extracted pass array at ss_cold: dropout 142.2 mV, and at the 1% point GATE is 26 mV, the source device has 9.6 mV, sense_lim carries 37 uA and the tail has 126 mV.
    * - R7
      - high
      - The FB node was missing from the pole budget, and a break at FB would report about 53 degrees where the loop has 34 to 41.
      - The loop is broken between VOUT and the divider. Divider of 130 kohm with a feed-forward MIM across the top leg.
      - loop bench with the break at VOUT; step bench
-     - Met at tt: 55 to 91 degrees over nine loads, undershoot 8.9 mV. Extracted pass array open.
+     - Met on the extracted pass array: 55.2 degrees or more over nine loads and three corners, undershoot 11.6 mV or less.
    * - R8
      - medium
      - Load and line errors were under-budgeted, and the trial cut reached 1.29 V at ff, 3.3 V, no load.
      - New accuracy split. A series RC at EAO sets the mid-band gain while the dc gain stays high.
      - accuracy bench printing VOUT at 0, 1 and 20 mA; 30-sample rows at the corner step
-     - Run at tt without mismatch: 1.1980 V to 1.2054 V. In CI, 25 of 90 mismatch samples stop in a dc sweep. Open in the pending list.
+     - Met: all 90 samples run, mean less 3 sigma 1.179 V and mean plus 3 sigma 1.226 V (ff_hot). See finding E3.
    * - R9
      - medium
      - A clocked transistor-level sequencer in every bench would take 110 to 270 CPU-minutes.
      - The clock runs only in the wake bench. Every other bench holds it, and those that regulate set the limit level from the bench.
      - bench wall times in the README's CI table
-     - CI took 52 minutes on 8 cores, over the 30 aimed at; the bench times are in the README. Open.
+     - Every clocked bench runs the event view (finding D4); the bench times of the CI run are in the README.
    * - R10
      - medium
      - At ff, 85 C, no load, EAO sat at 0.15 V, the worst margin was at a load the plan did not run, and an operating point converged to VOUT at -4.9 V.
      - Nine loads; every operating-point bench checks VOUT and the divider current before it measures.
      - loop bench over nine loads; accuracy bench printing EAO at no load
-     - Run at tt: nine loads, EAO 0.396 V at no load (block run of the accuracy bench). The loop bench meets 45 degrees at all three corners in the CI sign-off run; EAO at ff_hot has not been read.
+     - Met: every loop and accuracy run checks VOUT, the divider current and the VIN current before it measures. EAO at no load is 0.203 V at ff_hot (accuracy bench), under the 0.3 V that the fix aimed at; VOUT stays within the rows there, and the loop at no load has 89 degrees at ff_hot.
 
 Cases from the second reading
 -----------------------------
@@ -93,17 +93,17 @@ Cases from the second reading
      - The release count was set from a 1 mA wake-up. Woken into 10 or 20 mA, VOUT crosses a 97% pgood threshold late, and READY follows the crossing by two clocks while VOUT is still outside 1%.
      - READY waits for pgood to stay high for 40 counted clocks, longer than the slowest settling from its threshold (30 us at 4 mA of net charge current plus 10 us of handover).
      - make target wake-cases at 10 mA and 20 mA; Icarus bench
-     - Logic changed, Icarus test passes. At 20 mA VOUT was within 12 mV of 1.2 V from 55.5 us and READY still low when the run stopped at 65.5 us. READY itself was not reached, so open in the pending list.
+     - Met: row wake_heavy_ready at 10 and 20 mA, three corners, READY 36.6 us or more after VOUT was within 1%.
    * - C2
      - A pgood threshold of 97% lies inside the legal VOUT range, so a legal part may never raise READY, or drop it during a load step.
      - pgood trips at VOUT 1.08 V (divider tap at VOUT/2.7), below 1.152 V less the 50 mV undershoot and the comparator offset. The timed qualification guarantees the 1% band.
      - pgood block bench (threshold and hysteresis); step bench keeps pgood high
-     - Threshold moved. The pgood block bench figures are those of the block note (run before the level-shifter change, not run again). The step bench does not record pgood yet, so a drop during a step is not tested.
+     - Threshold moved. The step bench prints pgood_min, the lowest pgood during the step, which stays at VDD at the three corners. The pgood block bench figures are those of the block note and were not run again.
    * - C3
      - At no load the wake-up overshoot bleeds through the divider alone, so VOUT stays over 1% high for hundreds of microseconds after READY.
      - A 1 mA bleed from VOUT while enabled and still at the inrush level (hazwake_dis), included in the wake-up budget.
      - make target wake-cases at 0 mA
-     - Bleed built. The 0 mA run stopped at a clock edge (ngspice) at 27.5 us, before the overshoot. Open in the pending list.
+     - Met: row wake_heavy_ready at 0 mA, three corners.
    * - C4
      - With VIN present and VDD absent, a low level-shifter output is held only by charge and can drift high in milliseconds.
      - A VIN-domain keeper on OUT gated by OUTB, and a weak bias of OUTB towards VIN, so OUT low is the only stable state without VDD.
@@ -114,3 +114,77 @@ Cases from the second reading
      - The quiescent bench starts from an operating point in regulation and refuses to print its figure unless the output capacitor's current is below a tenth of the divider's.
      - quiescent bench
      - The quiescent bench now starts in regulation from an operating point, holds the clock and refuses its figure unless the output capacitor current is below a tenth of the divider current. 20.2 uA at tt.
+
+Findings after the first landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - D1
+     - high
+     - Power-down at ff_hot read 592 nA, because the sequencer's flops leak about 20 nA each in reset at ff, 85 C.
+     - hazwake_psw: a thick-oxide PMOS header switches the sequencer's supply off while EN is low, with a reset hold and always-on isolation gates.
+     - powerdown bench at every corner; wake_restart bench (EN low for one clock in the ramp); isolation bench
+     - Met: 54 nA at ff_hot in the CI run; rows restart_current, restart_inrush, restart_wake_up and restart_ready at the three corners.
+   * - D2
+     - medium
+     - The power-down split gave the VDD cells 80 nA, which no sequencer of standard cells meets at ff, 85 C.
+     - New split: VIN-domain devices 60 nA, header 5, always-on gates and shifter inputs 20, pgood output 5.
+     - powerdown bench, printing the VIN and VDD shares
+     - Met: the VIN and VDD shares are printed apart (ioff_vin_na, ioff_vdd_na); see the README.
+   * - D3
+     - high
+     - With VIN 100 us after EN the count released the limit before VIN was there, and the wake-up peaked at 73.2 mA.
+     - Release needs the count and pgood_stable, and holds until reset.
+     - wake_vin_late bench at every corner (rows vin_late_current and vin_late_ready); Icarus bench case
+     - Met: 52.6 mA at most (tt), READY after VOUT at every corner.
+   * - D4
+     - high
+     - Clocked transients of the kit's cell netlists stopped at clock edges and took up to half an hour.
+     - Event view of the sequencer in every clocked bench (gate netlist in Icarus through d_cosim, kit cells at transistor level on its pins).
+     - wake benches at every corner; make wake-transistor at tt, compared with the event view
+     - Met for the wake rows. The transistor-view wake at tt is recorded in the README; see there for its outcome.
+   * - D5
+     - medium
+     - 25 of 90 accuracy samples stopped in dc sweeps, and the dropout bench read low because the capacitor carried part of the load.
+     - Accuracy from one dc sweep over a grid of line and load; dropout on a slow ramp with the capacitor current checked (E4).
+     - accuracy bench, 30 samples at each corner; dropout bench
+     - Met: all 90 samples run; dropout 142.2 mV with 0.12 mA in the capacitor.
+   * - E1
+     - high
+     - Isolation gates that open on EN let a flop that powers up holding 1 reach READY and release while VDD_SEQ rises.
+     - The isolation gates open on en_seq, which rises only once VDD_SEQ is up.
+     - isolation bench (transistor view, VDD_SEQ from 0 V, flops set to 1 by .ic), rows isolation_ready and isolation_release at every corner; planted fault psw_ready_on_en
+     - Met: READY and lim_hv stay under 0.002% of their supplies. With the gate opened on EN, READY reaches 101% of VDD at ss_cold, and the fault is caught.
+   * - E2
+     - medium
+     - The inrush level hung on one small mirror finger, about 17% at 3 sigma.
+     - Four mirror fingers of 2u/4u at 1:25 with an 8 uA reference, and the replica at 48 um2.
+     - limit bench with 10 samples at tt (inrush_limit) and at ss_cold and ff_hot (inrush_limit_extremes); planted fault ilim_mirror_length
+     - Met: 32.3 mA to 39.9 mA, mean less and plus 3 sigma, over the three corners.
+   * - E3
+     - medium
+     - The accuracy grid kept 2.4 V, inside the band where samples stopped, and the cause of the stops was not known.
+     - Cause found: the level shifters' bias chains leave their inner nodes to picoamperes below VDD plus a few thresholds. The bias is now one device without inner nodes (see the note on the accuracy sweep).
+     - stopped samples of the first landing run again at 2.15 to 2.4 V; accuracy bench with 30 samples at each corner
+     - Met: 90 of 90 samples run.
+   * - E4
+     - medium
+     - The dropout ramp of 2.25 mV/us left the capacitor supplying up to 2.25 mA at the 1% point.
+     - VIN falls fast to 1.45 V, then at 0.1 mV/us, and the run fails above 0.2 mA in the capacitor.
+     - dropout bench at ss_cold
+     - Met: 0.12 mA at the 1% point.
+   * - E5
+     - medium
+     - Ten samples of the limit bench with its 40 us wake into a short cost 82 CPU-minutes.
+     - The limit bench keeps the two levels and the limit-loop ac sweep; the wake into a short is the short bench with a row of its own.
+     - bench wall times in the README's CI table
+     - Met: a limit run takes a few seconds; see the README.

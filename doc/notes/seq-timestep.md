@@ -52,3 +52,15 @@ The wake bench was then run through `signoff sim` at tt with sixteen sets of opt
 The last set is the project's. It runs the wake bench at tt to the end (21 minutes of wall time with seven other runs on the machine). The same deck stops at the same edge on every run, so the result holds for CI on this kit and ngspice build. It is one point in a chaotic set of outcomes, though: a change of the macro's netlist, of the bench or of the corner can stop the run again, and the other corners have not been shown to run through.
 
 The cause lies in the simulator or the compiled PSP model and not in the netlist, because the logic passes its Icarus bench on the RTL and on the synthesised cell netlist with the kit's Verilog models. It stays open in the pending list.
+
+## After the event view
+
+Every clocked bench now runs the sequencer's event view, so the failure no longer stops a sign-off bench. The wake bench with the transistor view in its place is kept as `make wake-transistor` (scripts/wake_transistor.tcl, blockrun at tt, 160 us), to compare its wake-up and READY with the event view. With CLK and EN through 50 Ohm and the switched sequencer supply it was run three times, and each run stopped before the release:
+
+| Options after the sign-off options | Stopped at | Trouble node |
+|---|---|---|
+| none | 15.50 us | vin |
+| method=trap | 15.50 us | vin |
+| maxord=2 reltol=1e-3 | 2.26 us | vdd |
+
+The event view gives t_wake_us 36.79 and READY 39.46 us after VOUT at tt in the same bench. The agreement within 1 us is therefore not shown, and it stays in the pending list.
