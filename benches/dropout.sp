@@ -3,9 +3,9 @@ hazwake_ldo dropout at 20 mA, VIN ramped slowly through the dropout point
 .include ../spice/hazwake_seq_event.spice
 .param vlogic=1.2
 
-* VIN holds the corner's value, falls fast to 1.45 V, then at 0.1 mV/us to 1.3 V,
+* VIN holds the corner's value, falls fast to 1.45 V, then at 0.1 mV/us to 1.27 V,
 * so the output capacitor carries about 0.1 mA at the dropout point
-vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 40u 1.45 1540u 1.3)
+vvin vin_s 0 pwl(0 {vdd} 20u {vdd} 40u 1.45 1840u 1.27)
 rvin vin_s vin 0.1
 vvdd vdd_s 0 {vlogic}
 rvdd vdd_s vdd 0.1
@@ -38,7 +38,7 @@ iload vout 0 20m
 
 .control
 save v(vout) v(vin) i(vcap) i(vvin) i(vdiv) v(xdut.gate) v(xdut.xdrv.src) i(vslim) v(xdut.xea.tail)
-tran 1u 1540u 0 2u
+tran 1u 1840u 0 2u
 
 * in regulation at the corner's VIN before the ramp, with the pass carrying
 * the load and the divider current
