@@ -32,13 +32,13 @@ Findings on the first plan
      - high
      - EN just after a CLK edge left the normal level selected for 2 us, and the driver bound exceeded 60 mA before the limit acted.
      - release is low in reset, so the inrush level is the default. V_CS rises from ground at 0.75 V/us on its loop capacitor, and at the inrush level a replica of the driver's source device holds V_CS down.
-     - wake bench (peak VIN current); make target wake-cases with EN 10 ns before and after a CLK edge and with CLK held; Icarus reset test
+     - wake bench (peak VIN current), with EN 10 ns before and after a CLK edge and with CLK held; Icarus reset test
      - Met: rows wake_edge_current and wake_clock_held_current at the three corners (39.1 mA at most), on the event view of the sequencer. Icarus reset test passes.
    * - R4
      - high
      - READY was a timer only, so it rose with VOUT far from regulation under load or with VIN late.
      - READY needs the output-good comparator, through a down shifter that reads low without VIN.
-     - make target wake-cases with 10 mA and 20 mA loads and with VIN 100 us late; logic bench case that READY needs pgood
+     - wake bench with 10 mA and 20 mA loads; wake_vin_late bench; Icarus bench case that READY needs pgood
      - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up now stays at the inrush level (finding D3). Icarus test passes.
    * - R5
      - medium
@@ -92,7 +92,7 @@ Cases from the second reading
    * - C1
      - The release count was set from a 1 mA wake-up. Woken into 10 or 20 mA, VOUT crosses a 97% pgood threshold late, and READY follows the crossing by two clocks while VOUT is still outside 1%.
      - READY waits for pgood to stay high for 40 counted clocks, longer than the slowest settling from its threshold (30 us at 4 mA of net charge current plus 10 us of handover).
-     - make target wake-cases at 10 mA and 20 mA; Icarus bench
+     - wake bench at 10 mA and 20 mA (row wake_heavy_ready); Icarus bench
      - Met: row wake_heavy_ready at 10 and 20 mA, three corners, READY 36.6 us or more after VOUT was within 1%.
    * - C2
      - A pgood threshold of 97% lies inside the legal VOUT range, so a legal part may never raise READY, or drop it during a load step.
@@ -102,7 +102,7 @@ Cases from the second reading
    * - C3
      - At no load the wake-up overshoot bleeds through the divider alone, so VOUT stays over 1% high for hundreds of microseconds after READY.
      - A 1 mA bleed from VOUT while enabled and still at the inrush level (hazwake_dis), included in the wake-up budget.
-     - make target wake-cases at 0 mA
+     - wake bench at 0 mA (row wake_heavy_ready)
      - Met: row wake_heavy_ready at 0 mA, three corners.
    * - C4
      - With VIN present and VDD absent, a low level-shifter output is held only by charge and can drift high in milliseconds.
@@ -151,7 +151,7 @@ Findings after the first landing
      - Clocked transients of the kit's cell netlists stopped at clock edges and took up to half an hour.
      - Event view of the sequencer in every clocked bench (gate netlist in Icarus through d_cosim, kit cells at transistor level on its pins).
      - wake benches at every corner; make wake-transistor at tt, compared with the event view
-     - Met for the wake rows. The transistor-view wake at tt is recorded in the README; see there for its outcome.
+     - Met for the wake rows at every corner. The transistor-view wake at tt stopped before the release in three recorded attempts, so the agreement within 1 us is not shown; it stands in the pending list.
    * - D5
      - medium
      - 25 of 90 accuracy samples stopped in dc sweeps, and the dropout bench read low because the capacitor carried part of the load.

@@ -1,6 +1,6 @@
 # VIN arriving after the count peaks at 73 mA
 
-In the wake case with VIN 100 us after EN (benches/cases/wake_vin_late.sp, tt, 1 mA), the sequencer counts on VDD while VIN is still absent and releases the limit to its normal level at 75.5 us. When VIN then ramps from 102 us to 112 us, the macro charges the output at the normal level. The VIN current overshoots to 73.2 mA at 111 us, with VIN near 1.77 V, before the limit loop settles it near 50 mA. The wake-up input current must stay under 60 mA. VOUT is within 1% at 130 us after EN and READY follows 40.2 us later, so READY is not early.
+In the wake case with VIN 100 us after EN (the VIN-late bench, tt, 1 mA), the sequencer counts on VDD while VIN is still absent and releases the limit to its normal level at 75.5 us. When VIN then ramps from 102 us to 112 us, the macro charges the output at the normal level. The VIN current overshoots to 73.2 mA at 111 us, with VIN near 1.77 V, before the limit loop settles it near 50 mA. The wake-up input current must stay under 60 mA. VOUT is within 1% at 130 us after EN and READY follows 40.2 us later, so READY is not early.
 
 ## Cause
 
@@ -8,4 +8,4 @@ The release depends on the count alone, which runs whether or not VIN is there. 
 
 ## Fix
 
-Not built. The release flop can wait for pgood_stable as well as the count, so that a late VIN wakes at the inrush level and the normal level follows once VOUT has passed 1.08 V. That changes the sequencer and its netlist, and every wake run has to be repeated after it.
+The release flop now waits for pgood_stable as well as the count, so a late VIN wakes at the inrush level and the normal level follows once VOUT has passed 1.08 V. The bench benches/wake_vin_late.sp runs on the event view at every corner, with rows of the project's own on its peak VIN current and READY margin. In the CI sign-off run the peak is 52.5 mA at tt, 39.1 mA at ss_cold and 47.1 mA at ff_hot, against 60 mA, and READY follows VOUT by 28.5 us or more. The peak at tt lies above the inrush level of about 35 mA because the limit's references and V_CS start up with VIN itself while the driver is already enabled.
