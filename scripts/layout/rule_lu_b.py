@@ -3,10 +3,11 @@
 # python3 scripts/layout/rule_lu_b.py GDS [CELL], with the klayout module
 
 import math
-import os
 import sys
 
 import klayout.db as db
+
+from gds_read import fail, read_top
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -17,29 +18,6 @@ REACH = 20.0
 # the reach is drawn as a polygon inside the circle, so it falls short by at
 # most REACH * (1 - cos(pi / SIDES)), 6 nm
 SIDES = 128
-
-
-def fail(message):
-    print(f"Error: {message}")
-    sys.exit(2)
-
-
-def read_top(path, name):
-    if not os.path.isfile(path):
-        fail(f"no layout file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as problem:
-        fail(f"cannot read {path}: {problem}")
-    if name:
-        if not layout.has_cell(name):
-            fail(f"{path} has no cell {name}")
-        return layout, layout.cell(name)
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells; name one")
-    return layout, tops[0]
 
 
 def flat(layout, top, layer):

@@ -2,10 +2,11 @@
 # TM2.bR) on the merged shapes of one top cell.
 # python3 scripts/layout/rule_wide_space.py GDS [CELL], with the klayout module
 
-import os
 import sys
 
 import klayout.db as db
+
+from gds_read import fail, read_top
 
 # name, layer, (width above, parallel run above, least space), all in um
 RULES = [
@@ -18,29 +19,6 @@ for number, (layer, datatype) in zip(range(2, 6), ((10, 0), (30, 0), (50, 0), (6
         (f"M{number}.f", f"Metal{number}", (layer, datatype), 10.0, 10.0, 0.60),
     ]
 RULES.append(("TM2.bR", "TopMetal2", (134, 0), 5.0, 50.0, 5.0))
-
-
-def fail(message):
-    print(f"Error: {message}")
-    sys.exit(2)
-
-
-def read_top(path, name):
-    if not os.path.isfile(path):
-        fail(f"no layout file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as problem:
-        fail(f"cannot read {path}: {problem}")
-    if name:
-        if not layout.has_cell(name):
-            fail(f"{path} has no cell {name}")
-        return layout, layout.cell(name)
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells; name one")
-    return layout, tops[0]
 
 
 def run_along(edge, region):
