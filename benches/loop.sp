@@ -67,6 +67,7 @@ setplot $sweep
 let adaptive = {$op}.v(par_adaptive)
 if adaptive < 0.5
   write main.raw loop_gain
+  wrdata main.dat loop_gain
 else
   load main.raw
   set main = $curplot

@@ -1,7 +1,8 @@
 hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param ten=2.25u rload=1.2k clock=1 vlogic=1.2
+.param ten=2.25u rload=1.2k clock=1 vlogic=1.2 tstop=160u
+.csparam tstop={tstop}
 
 .include supplies.sp
 
@@ -19,7 +20,7 @@ cready ready 0 20f
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
-tran 100n 160u
+tran 100n $&tstop
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames
