@@ -278,6 +278,125 @@ proc measure::wake {times en vout ready iin vlogic {edge first}} {
     return $result
 }
 
+# bias start and limit levels, for the model
+
+# From a run with EN rising and VOUT held at va, then vb, at the inrush
+# level, then at va at the normal level, with r_load on the output besides
+# the holding source. windows holds the three averaging windows
+# {a0 a1 b0 b1 n0 n1}. The enable delay is that of an ideal step of the
+# plateau current which gives the same charge up to a1.
+proc measure::enable_step {times en vout icharge iin idiv vlogic r_load windows} {
+    check_lengths $times $en $vout $icharge $iin $idiv
+    if {[llength $windows] != 6} {
+        error "enable_step needs six window times, not [llength $windows]"
+    }
+    lassign $windows a0 a1 b0 b1 n0 n1
+    set t_en [rising_crossing $times $en [expr {$vlogic / 2.0}]]
+    if {$t_en eq ""} {
+        error "EN does not rise"
+    }
+    set previous $t_en
+    foreach t $windows {
+        if {![string is double -strict $t] || $t <= $previous} {
+            error "windows must follow EN and each other: $windows"
+        }
+        set previous $t
+    }
+    if {$n1 > [lindex $times end]} {
+        error "the run ends before the last window"
+    }
+
+    set plateau [mean $times $iin $a0 $a1]
+    if {$plateau <= 0} {
+        error "no VIN current at the inrush level"
+    }
+    set delay [expr {($a1 - $t_en) * (1.0 - [mean $times $iin $t_en $a1] / $plateau)}]
+    if {$delay <= 0} {
+        error "VIN current before EN"
+    }
+
+    if {![string is double -strict $r_load] || $r_load <= 0} {
+        error "no load resistance: $r_load"
+    }
+    set va [mean $times $vout $a0 $a1]
+    set ia [expr {[mean $times $icharge $a0 $a1] + $va / $r_load}]
+    set vb [mean $times $vout $b0 $b1]
+    set ib [expr {[mean $times $icharge $b0 $b1] + $vb / $r_load}]
+    if {$vb - $va < 0.1} {
+        error "the two held outputs are less than 0.1 V apart"
+    }
+    set conductance [expr {($ia - $ib) / ($vb - $va)}]
+    set vn [mean $times $vout $n0 $n1]
+    set divider [expr {$vn / [mean $times $idiv $n0 $n1]}]
+    dict create \
+        t_enable_us [expr {$delay * 1e6}] \
+        i_inrush_ma [expr {($ia + $conductance * $va) * 1e3}] \
+        g_inrush_ms [expr {$conductance * 1e3}] \
+        i_limit_ma [expr {([mean $times $icharge $n0 $n1] + $vn / $r_load + $vn / $divider) * 1e3}] \
+        r_divider_kohm [expr {$divider / 1e3}]
+}
+
+# The pass current leaves the inrush limit i_limit once VOUT passes its
+# target, and in the model it falls as i_limit exp(-t/tau). With the output
+# current i_out drawn meanwhile, VOUT then overshoots by
+#   tau (i_limit - i_out - i_out ln(i_limit/i_out)) / c_out,
+# which gives tau from the overshoot of a run that lets VOUT go at
+# t_release. At the peak the pass carries i_out, so i_out is the VIN current
+# there. The peak is sought from 1.5 us after the release, past the step
+# that letting go leaves on VOUT.
+proc measure::handover {times vout iin t_release t_end v_target c_out} {
+    check_lengths $times $vout $iin
+    if {$t_end <= $t_release + 2e-6 || $t_end > [lindex $times end]} {
+        error "handover window $t_release to $t_end is not in the run"
+    }
+    set i_limit [mean $times $iin [expr {$t_release + 0.5e-6}] [expr {$t_release + 1.5e-6}]]
+    lassign [window $times $vout [expr {$t_release + 1.5e-6}] $t_end] window_times window_values
+    set v_peak -Inf
+    foreach t $window_times v $window_values {
+        if {$v > $v_peak} {
+            set v_peak $v
+            set t_peak $t
+        }
+    }
+    if {$t_peak > $t_end - 0.2e-6} {
+        error "VOUT has no peak before [format %.3g $t_end] s"
+    }
+    set overshoot [expr {$v_peak - $v_target}]
+    set i_out [value_at $times $iin $t_peak]
+    if {$i_out <= 0 || $i_out >= $i_limit} {
+        error "the current at the peak is not below the limit"
+    }
+    set shape [expr {$i_limit - $i_out - $i_out * log($i_limit / $i_out)}]
+    set tau [expr {$overshoot > 0 ? $c_out * $overshoot / $shape : 0.0}]
+    dict create overshoot_mv [expr {$overshoot * 1e3}] tau_handover_us [expr {$tau * 1e6}] \
+        i_handover_ma [expr {$i_limit * 1e3}] t_peak $t_peak
+}
+
+# Output resistance and the no-load end of the load line through two
+# regulated points, the divider's current counted as load.
+proc measure::load_line {i_low v_low i_high v_high r_divider} {
+    foreach value [list $i_low $v_low $i_high $v_high $r_divider] {
+        if {![string is double -strict $value]} {
+            error "load_line: not a number: $value"
+        }
+    }
+    if {$i_high <= $i_low} {
+        error "load_line: the second load must be the higher"
+    }
+    set r_out [expr {($v_low - $v_high) / ($i_high - $i_low)}]
+    dict create r_out $r_out v_reg [expr {$v_low + $r_out * ($i_low + $v_low / $r_divider)}]
+}
+
+# |model - transistors| as a share of the transistors' wake-up time
+proc measure::wake_error {t_model t_transistors} {
+    foreach value [list $t_model $t_transistors] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "wake_error: no wake-up time: $value"
+        }
+    }
+    expr {abs($t_model - $t_transistors) / $t_transistors * 100.0}
+}
+
 # load step
 
 proc measure::undershoot {times vout t_step} {

@@ -366,6 +366,146 @@ test ratio-magnitude {return ratio at the lowest frequency and at a given one} -
         [measure::magnitude_at $frequency $real $imag 200e6]
 } -result {ok ok failed}
 
+# bias start and limit levels
+
+# EN at 1 us, VOUT held at 0.6 V, at 1.0 V from 12.5 us and at 0.6 V again
+# from 16.5 us, where the limit goes to the normal level at 17 us.
+set enable_times [timeline 0.01e-6 22e-6]
+set enable_en [pwl {0 0 1e-6 0 1.002e-6 1.2 1 1.2} $enable_times]
+set enable_vout [pwl {0 0.6 12e-6 0.6 12.5e-6 1.0 16e-6 1.0 16.5e-6 0.6 1 0.6} $enable_times]
+set enable_icharge [pwl {0 -0.5e-3 3e-6 -0.5e-3 3.001e-6 29e-3 12e-6 29e-3 12.5e-6 28.6e-3 16e-6 28.6e-3 16.5e-6 29e-3 17e-6 29e-3 17.01e-6 45e-3 1 45e-3} $enable_times]
+set enable_idiv [lmap v $enable_vout {expr {$v / 130e3}}]
+set enable_windows {10e-6 12e-6 14.5e-6 16e-6 20e-6 22e-6}
+
+proc enable_figures {iin {windows {}} {en {}}} {
+    if {$windows eq ""} {
+        set windows $::enable_windows
+    }
+    if {$en eq ""} {
+        set en $::enable_en
+    }
+    measure::enable_step $::enable_times $en $::enable_vout $::enable_icharge $iin $::enable_idiv 1.2 1e9 $windows
+}
+
+test enable-step {a step of VIN current 2 us after EN, and the limit levels} -body {
+    set figures [enable_figures [pwl {0 0 3e-6 0 3.001e-6 30e-3 1 30e-3} $enable_times]]
+    list [near [dict get $figures t_enable_us] 2.0 0.01] \
+        [near [dict get $figures g_inrush_ms] 1.0 0.001] \
+        [near [dict get $figures i_inrush_ma] 29.6 0.001] \
+        [near [dict get $figures i_limit_ma] 45.0046 0.0002] \
+        [near [dict get $figures r_divider_kohm] 130 0.01]
+} -result {ok ok ok ok ok}
+
+test enable-ramp {a 2 us ramp after a 2 us delay counts as a 3 us step} -body {
+    set figures [enable_figures [pwl {0 0 3e-6 0 5e-6 30e-3 1 30e-3} $enable_times]]
+    near [dict get $figures t_enable_us] 3.0 0.01
+} -result ok
+
+test enable-windows-swapped {the two held levels in the wrong order fail} -body {
+    enable_figures [pwl {0 0 3e-6 0 3.001e-6 30e-3 1 30e-3} $enable_times] {14.5e-6 16e-6 10e-6 12e-6 20e-6 22e-6}
+} -returnCodes error -match glob -result {windows must follow EN*}
+
+test enable-late-window {a window past the end of the run fails} -body {
+    enable_figures [pwl {0 0 3e-6 0 3.001e-6 30e-3 1 30e-3} $enable_times] {10e-6 12e-6 14.5e-6 16e-6 20e-6 25e-6}
+} -returnCodes error -result {the run ends before the last window}
+
+test enable-no-en {EN that never rises fails} -body {
+    enable_figures [pwl {0 0 3e-6 0 3.001e-6 30e-3 1 30e-3} $enable_times] {} [lrepeat [llength $enable_times] 0.0]
+} -returnCodes error -result {EN does not rise}
+
+test enable-no-current {no VIN current at the inrush level fails} -body {
+    enable_figures [lrepeat [llength $enable_times] 0.0]
+} -returnCodes error -result {no VIN current at the inrush level}
+
+test enable-short-input {waveforms of unequal length fail} -body {
+    measure::enable_step $enable_times $enable_en $enable_vout $enable_icharge {0 1} $enable_idiv 1.2 1e9 $enable_windows
+} -returnCodes error -match glob -result {waveforms of unequal length*}
+
+test load-line {output resistance and no-load voltage through 1 and 20 mA} -body {
+    set line [measure::load_line 1e-3 1.2010 20e-3 1.1982 130e3]
+    list [near [dict get $line r_out] [expr {2.8e-3 / 19e-3}] 1e-6] \
+        [near [dict get $line v_reg] [expr {1.2010 + 2.8e-3 / 19e-3 * (1e-3 + 1.2010 / 130e3)}] 1e-9]
+} -result {ok ok}
+
+test load-line-order {loads given high first fail} -body {
+    measure::load_line 20e-3 1.1982 1e-3 1.2010 130e3
+} -returnCodes error -result {load_line: the second load must be the higher}
+
+test load-line-garbled {a failed figure fails} -body {
+    measure::load_line 1e-3 failed 20e-3 1.1982 130e3
+} -returnCodes error -result {load_line: not a number: failed}
+
+test wake-error-orders {the error is the same share with the model early or late} -body {
+    list [near [measure::wake_error 40.0 36.0] 11.111 0.001] \
+        [near [measure::wake_error 32.0 36.0] 11.111 0.001] \
+        [near [measure::wake_error 36.0 40.0] 10.0 0.001]
+} -result {ok ok ok}
+
+test wake-error-failed {a wake-up that was not measured fails} -body {
+    measure::wake_error failed 36.0
+} -returnCodes error -result {wake_error: no wake-up time: failed}
+
+test enable-load {the load resistor's current is added back to the held levels} -body {
+    set figures [measure::enable_step $enable_times $enable_en $enable_vout $enable_icharge \
+        [pwl {0 0 3e-6 0 3.001e-6 30e-3 1 30e-3} $enable_times] $enable_idiv 1.2 1.2e3 $enable_windows]
+    list [near [dict get $figures g_inrush_ms] [expr {1.0 - 1.0 / 1.2}] 0.001] \
+        [near [dict get $figures i_inrush_ma] [expr {29.6 + 0.6 / 1.2 - 0.6 / 1.2}] 0.001] \
+        [near [dict get $figures i_limit_ma] [expr {45.0046 + 0.5}] 0.0002]
+} -result {ok ok ok}
+
+# VOUT let go at 1.1 V at 1 us with 36 mA at the limit and 2 mA drawn; it passes
+# 1.2 V at t_x, from where the pass current falls with tau.
+proc handover_run {tau} {
+    set times [timeline 1e-9 8e-6]
+    set v 1.1
+    set t_x ""
+    set vout {}
+    set iin {}
+    foreach t $times {
+        if {$t < 1e-6} {
+            set i 0.0
+            set v 1.1
+        } elseif {$t_x eq ""} {
+            set i 36e-3
+        } else {
+            set i [expr {36e-3 * exp(-($t - $t_x) / $tau)}]
+        }
+        if {$t >= 1e-6} {
+            set v [expr {$v + 1e-9 * ($i - 2e-3) / 1e-6}]
+            if {$t_x eq "" && $v >= 1.2} {
+                set t_x $t
+            }
+        }
+        lappend vout $v
+        lappend iin [expr {$t < 1e-6 ? 36e-3 : $i}]
+    }
+    list $times $vout $iin
+}
+
+test handover-tau {the decay time of the pass current from the overshoot} -body {
+    lassign [handover_run 0.5e-6] times vout iin
+    set figures [measure::handover $times $vout $iin 1e-6 8e-6 1.2 1e-6]
+    set expected [expr {0.5e-6 * (36e-3 - 2e-3 - 2e-3 * log(18.0)) / 1e-6 * 1e3}]
+    list [near [dict get $figures tau_handover_us] 0.5 0.01] \
+        [near [dict get $figures overshoot_mv] $expected 0.1] \
+        [near [dict get $figures i_handover_ma] 36 0.01]
+} -result {ok ok ok}
+
+test handover-no-peak {VOUT still rising at the end of the window fails} -body {
+    lassign [handover_run 0.5e-6] times vout iin
+    measure::handover $times $vout $iin 1e-6 4.5e-6 1.2 1e-6
+} -returnCodes error -match glob -result {VOUT has no peak*}
+
+test handover-window {a window past the run fails} -body {
+    lassign [handover_run 0.5e-6] times vout iin
+    measure::handover $times $vout $iin 1e-6 9e-6 1.2 1e-6
+} -returnCodes error -match glob -result {handover window*}
+
+test handover-short-input {waveforms of unequal length fail} -body {
+    lassign [handover_run 0.5e-6] times vout iin
+    measure::handover $times $vout [lrange $iin 1 end] 1e-6 8e-6 1.2 1e-6
+} -returnCodes error -match glob -result {waveforms of unequal length*}
+
 # numbers from the command line
 
 test number-suffix {SPICE scale suffixes} -body {
