@@ -1,0 +1,5 @@
+print-%:
+	@echo "$*: $(abspath $(firstword $(MAKEFILE_LIST)))"
+
+finish:
+	@true
