@@ -78,5 +78,10 @@ let dropout_mv = (vin_at - vout_at)*1e3
 let tail_vsd = vin_at - tail_at
 let sense_lim_ua = islim_at*1e6
 print dropout_mv cap_ma gate_at vds_cs_at sense_lim_ua tail_vsd
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata dropout.dat v(vin) v(vout)
 .endc
 .end

@@ -41,5 +41,11 @@ if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin
   echo "Error: operating point out of regulation"
   quit 1
 end
+
+setplot ac1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata psrr.dat rejection
 .endc
 .end

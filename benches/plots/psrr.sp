@@ -1,0 +1,53 @@
+hazwake_ldo supply rejection at a set load
+.include ../../spice/hazwake_ldo.spice
+.include ../../spice/hazwake_seq_event.spice
+.param vlogic=1.2 iload=1m
+.include ../supplies.sp
+.include ../regulating.sp
+
+* enabled, clock held, normal limit level
+ven en_s 0 {vlogic}
+ren en_s en 50
+vclk clk_s 0 0
+rclk clk_s clk 50
+vrel rel_ls 0 {vlogic}
+
+xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
+vdiv vout divtop 0
+cready ready 0 20f
+crel rel_seq 0 5f
+iload vout 0 {iload}
+
+* the load, for the control section
+vpar_load par_load 0 {iload}
+
+* keepopinfo keeps the run's operating point for the check below
+.option keepopinfo
+
+.control
+save v(vout) i(vdiv) i(vvin) v(vin_s) v(par_load)
+alter vvin acmag = 1
+ac dec 20 100 10meg
+let rejection = -db(v(vout)/v(vin_s))
+set sweep = $curplot
+
+* the run's operating point must regulate, with the pass carrying the load
+* and the divider current
+setplot previous
+let load_a = v(par_load)
+let idiv = i(vdiv)
+let vreg = v(vout)
+let iin_excess = -i(vvin) - load_a - idiv
+print vreg idiv iin_excess
+if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin_excess < 0
+  echo "Error: operating point out of regulation"
+  quit 1
+end
+
+setplot $sweep
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata psrr.dat rejection
+.endc
+.end
