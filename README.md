@@ -2,7 +2,7 @@
 
 hazwake_ldo is a 1.2 V, 20 mA PMOS low-dropout regulator hard macro for IHP SG13G2. It supplies the analog domain of an image-sensor chip, which is switched on for each frame and off between frames, so its main figure is the wake-up: from EN rising to a settled output within 80 us. The output capacitor (1 uF off chip, 10 mOhm ESR) sets the dominant pole. A sense device beside the pass array returns a clamped, low-passed share of the load current into the error amplifier's tail, so the amplifier idles at a few microamperes and speeds up with the load. The wake-up charges the output at an inrush current limit. A sequencer on a switched 1.2 V supply releases the limit to its normal level once a fixed count is done and the output-good comparator has agreed for two clocks, and READY rises once the output has stayed good for 40 clocks.
 
-Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv devices on the VDD side), rppd resistors and cap_cmim capacitors in `spice/`. The pass array is drawn from the kit's PCells by `scripts/layout/hazwake_pass.py` and checked and extracted by signoff. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell. Benches that clock it run its event view (the gate netlist with the kit's Verilog cell models in Icarus through ngspice's d_cosim, kit cells at transistor level on every pin); the power-down, power-up, quiescent and isolation benches run the kit's transistor netlists of the same cells.
+Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv devices on the VDD side), rppd resistors and cap_cmim capacitors in `spice/`. The pass array is drawn from the kit's PCells by `scripts/layout/hazwake_pass.py` and checked and extracted by signoff. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell. Benches that clock it run its event view (the gate netlist with the kit's Verilog cell models in Icarus through ngspice's d_cosim, kit cells at transistor level on every pin); the power-down, power-up, quiescent and isolation benches run the kit's transistor netlists of the same cells. The sequencer is also placed and routed by the kit's OpenROAD flow (`flow/`), and checked in Icarus and Verilator around a real-number model of the regulator (`rtl/hazwake_ldo_model.sv`), whose parameters come from block runs at each corner. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -83,7 +83,9 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 - The event view runs one analysis in a process, so the limit and loop benches are command benches (scripts/run_cases.tcl) that run one ngspice for each case. It also sets maxord=2 for every deck that includes it, because ngspice 45 writes past a heap block with maxord=1 and an XSPICE bridge.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout at 20 mA is 142.2 mV against 250 mV, because the driver pulls GATE to about 26 mV at the dropout point, not 0.3 V as the budget assumed.
 - EAO sits at about 0.2 V at ff_hot with no load, under the 0.3 V that the plan aimed at. The phase margin there is 89 degrees and VOUT stays within the rows.
-- The real-number model, the logic bench around it, the OpenROAD flow, the logic fault and the datasheet are not built and stand in signoff/pending.
+- The model's wake-up agrees with the transistors' within 1.3 % at tt and ss_cold but only within 7.3 % at ff_hot. There the transistors' output overshoots its 1 % band by about 3 mV after the ramp and comes back more slowly than the model's (doc/notes/model-handover.md).
+- The model's pgood threshold and hysteresis, the VIN at which its bias starts, its discharge resistance and its quiescent current are design values, not block runs, and the logic bench runs the model at its typical figures only.
+- The OpenROAD flow synthesises the RTL with its own script, so the routed netlist is not the gate netlist that the event view simulates. The flow's `make lvs` fails as installed and is not run, and the flow's GDS gets no KLayout DRC or LVS.
 
 ## Pins
 
@@ -101,12 +103,12 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, on the PATH. Its verdict is the project's: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list. The other tools (ngspice 45 with its d_cosim code model, Yosys, Icarus Verilog, Verilator, KLayout with its Python module, Magic, Netgen, tclsh with tcllib) come with the IHP SG13G2 kit image, and `PDK_ROOT` defaults to `/opt/pdk`. gnuplot is installed from Debian as gnuplot-nox, which draws the PNG plots without a display.
+The project needs `signoff`, the sign-off command of this design flow, on the PATH. Its verdict is the project's: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list. The other tools (ngspice 45 with its d_cosim code model, Yosys, Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts, KLayout with its Python module, Magic, Netgen, tclsh with tcllib) come with the IHP SG13G2 kit image, `PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow`. gnuplot is installed from Debian as gnuplot-nox, which draws the PNG plots without a display.
 
     make wake     # builds the netlists, runs the wake-up at tt, prints its figures and draws doc/plots/wake_tt.png
     make test     # measurement, logic and layout-rule tests, then signoff run on every configuration and the pending list
 
-`make` alone builds what the benches include: the synthesised sequencer as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side). Runs outside CI: `make crossings`, `make wake-transistor` and `make pass-plot`.
+`make` alone builds what the benches include: the synthesised sequencer as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side). Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make flow` (the OpenROAD flow into build/flow) and `make logic-bench` (the sequencer's bench around the model).
 
 ## CI timing
 
@@ -137,9 +139,10 @@ The 300 us wake with VIN late is the longest single run. The transistor-view ben
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, the sequencer's event view, and the top netlist hazwake_ldo |
-| rtl/, tb/ | the sequencer and its Icarus testbench |
-| benches/ | the sign-off benches, and block benches under benches/blocks |
+| rtl/, tb/ | the sequencer, the real-number model, the sequencer's own Icarus testbench, the bench around the model and its reset test |
+| flow/ | the OpenROAD flow of the sequencer: configuration, constraints, hooks and the script that reads its reports |
+| benches/ | the sign-off benches, block benches under benches/blocks, the model bench's block runs under benches/model and the decks of the plots under benches/plots |
 | scripts/ | synthesis, netlist writer, layout and rule scripts, the case runner, post-processing of the benches, plots |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement and rule scripts, with their cases, and the planted faults |
-| doc/ | the design review table, design notes and plots |
+| doc/ | the datasheet, the design review table, design notes and plots |
