@@ -38,8 +38,8 @@ Findings on the first plan
      - high
      - READY was a timer only, so it rose with VOUT far from regulation under load or with VIN late.
      - READY needs the output-good comparator, through a down shifter that reads low without VIN.
-     - wake bench with 10 mA and 20 mA loads; wake_vin_late bench; Icarus bench case that READY needs pgood
-     - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up now stays at the inrush level (finding D3). Icarus test passes.
+     - wake bench with 10 mA and 20 mA loads; wake_vin_late bench; Icarus bench case that READY needs pgood; the logic bench around the model, with the planted fault logic_ready_ungated
+     - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up now stays at the inrush level (finding D3). Icarus test passes. The logic bench passes in Icarus and Verilator (row logic_bench) and catches the fault in which READY no longer follows pgood.
    * - R5
      - medium
      - The 1% band had no centre, so a corner with a systematic error never entered it.

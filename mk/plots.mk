@@ -8,3 +8,10 @@ plots: build deps
 
 $(addprefix plot-,$(PLOT_FIGURES)): plot-%: build deps
 	tclsh scripts/plots/plots.tcl $*
+
+# the datasheet's table of rows, from the reports that the last `make check`
+# left in build/signoff; RUN names that run
+.PHONY: datasheet-table
+datasheet-table:
+	test -n "$(RUN)" || { echo "give RUN=\"the run that made the reports\""; exit 1; }
+	tclsh scripts/datasheet_table.tcl "$(RUN)" doc/datasheet.md $(CONFIGS)

@@ -94,7 +94,9 @@ proc datasheet::values {path} {
         if {![string is double -strict $value]} {
             error "$path: not a number in: $line"
         }
-        set corner [string trim [lindex [split $where ,] 0]]
+        if {![regexp {^([^,\s]+)} $where -> corner]} {
+            error "$path: no corner in: $line"
+        }
         dict lappend values $row,$corner $value
     }
     return $values

@@ -25,53 +25,28 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv dev
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` (`signoff run` on both configurations, 24 December 2026, commit given in the CI section). dropout, phase margin, undershoot and PSRR ran with Magic's extraction of the drawn pass array (capacitance only) in place of its schematic, and the other blocks as schematics with estimated wire loads; signoff's table calls these rows "on the schematic" because the other blocks are. Every other figure is from the schematics. Rows with samples give mean less or plus 3 sigma of the fixed-seed mismatch samples.
+In the clean-clone CI run of `.ci/run` at commit a74a5e0 (24 December 2026), `signoff run signoff/hazwake_ldo.toml` ended SIGNOFF PASS: all 36 rows of the specification and of the project's own passed at their corners, and the three planted faults (two in the circuit, one in the sequencer's RTL) were each caught. `signoff run signoff/hazwake_pass.toml` ended SIGNOFF PASS on the drawn pass array: DRC, LVS, extraction, its on-resistance row and the layout fault. doc/datasheet.md gives every row at each corner with its limit and source, the curves and the model's figures.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
-|---|---|---|---|---|---|---|
-| wake-up, EN to VOUT within 1% for good, 1 mA (us) | at most 80 | 36.79 | 35.87 | 42.21 | wake | schematic, event view |
-| peak VIN current during the wake-up (mA) | at most 60 | 36.9 | 39.1 | 37.1 | wake | schematic, event view |
-| READY after VOUT within 1% (us) | at least 0 | 39.5 | 39.4 | 33.0 | wake | schematic, event view |
-| quiescent VIN current, no load (uA) | at most 50, tt | 20.2 | | | quiescent | schematic, transistor view |
-| power-down current, VIN and VDD (nA) | at most 200, ff_hot | | | 54.1 | powerdown | schematic, transistor view |
-| VOUT after the discharge (mV) | at most 12 | 0.044 | 0.089 | 0.015 | powerdown | schematic, transistor view |
-| VOUT after the supplies ramp with EN low, both orders (mV) | at most 12 | 0.0017 | 0.0015 | 0.0035 | powerup | schematic, transistor view |
-| dropout at 20 mA (mV) | at most 250, ss_cold | | 142.2 | | dropout | extracted pass array |
-| phase margin, nine loads from 0 to 20 mA (deg) | at least 45 | 55.3 | 59.3 | 56.2 | loop | extracted pass array |
-| undershoot, 1 to 20 mA in 1 us (mV) | at most 50 | 8.8 | 6.6 | 11.6 | step | extracted pass array |
-| PSRR at 10 kHz, 20 mA, VIN 1.8 V (dB) | at least 40 (stretch) | 58.7 | 59.6 | 57.7 | psrr | extracted pass array |
-| lowest VOUT, 30 samples (V) | at least 1.152 | 1.1766 | 1.1771 | 1.1763 | accuracy | schematic |
-| highest VOUT, 30 samples (V) | at most 1.248 | 1.2245 | 1.2227 | 1.2274 | accuracy | schematic |
-| inrush limit, 10 samples (mA) | 25 to 60 | 33.8 to 36.8 | 34.3 to 38.2 | 34.6 to 37.2 | limit | schematic |
-| normal limit (mA) | at least 30 | 51.0 | 57.0 | 49.5 | limit | schematic |
-| limit-loop phase margin, both levels (deg) | at least 45 | 79.9 | 89.4 | 77.1 | limit | schematic |
+Every bench of hazwake_ldo ran with Magic's extraction of the drawn pass array (capacitance only) in place of its schematic, and the other blocks as schematics with estimated wire loads; signoff's table calls these rows "on the schematic" because the other blocks are. Rows with samples give mean less or plus 3 sigma of the fixed-seed mismatch samples. The main figures of that run:
 
-The project's own rows, at every corner:
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| wake-up, EN to VOUT within 1 % for good at 1 mA (us) | 36.79 | 35.87 | 42.21 | at most 80 |
+| peak VIN current during the wake-up (mA) | 36.9 | 39.1 | 37.1 | at most 60 |
+| model's wake-up against the transistors' (%) | 1.25 | 1.27 | 7.25 | at most 10 |
+| quiescent VIN current, no load (uA) | 20.2 | | | at most 50 |
+| power-down current, VIN and VDD (nA) | | | 54.1 | at most 200 |
+| dropout at 20 mA (mV) | | 142.2 | | at most 250 |
+| lowest phase margin of nine loads (deg) | 55.3 | 59.3 | 56.2 | at least 45 |
+| undershoot, 1 to 20 mA in 1 us (mV) | 8.8 | 6.6 | 11.6 | at most 50 |
+| VOUT over line, load and 30 mismatch samples (V) | 1.177 to 1.225 | 1.177 to 1.223 | 1.176 to 1.227 | 1.152 to 1.248 |
+| sequencer's slack, routed, slow and fast corners with 5 % derate (ns) | 0.128 | | | at least 0 |
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| READY after VOUT within 1% at 0, 10 and 20 mA (us) | at least 0 | 36.6 | 36.8 | 36.7 | wake |
-| peak VIN current, EN 10 ns before and after a CLK edge (mA) | at most 60 | 36.9 | 39.1 | 37.1 | wake |
-| peak VIN current, CLK held (mA) | at most 60 | 36.9 | 39.1 | 37.1 | wake |
-| peak VIN current, VIN 100 us after EN (mA) | at most 60 | 52.5 | 39.1 | 47.1 | wake_vin_late |
-| READY after VOUT within 1%, VIN 100 us after EN (us) | at least 0 | 32.8 | 39.3 | 28.5 | wake_vin_late |
-| peak VIN current after EN low for one clock in the ramp (mA) | at most 60 | 36.9 | 39.1 | 37.1 | wake_restart |
-| release shifter output after that restart (% of VIN) | at most 10 | 0.00006 | 0.00004 | 0.00003 | wake_restart |
-| wake-up from the second EN edge (us) | at most 80 | 19.5 | 18.6 | 24.8 | wake_restart |
-| READY after VOUT within 1%, after the restart (us) | at least 0 | 54.8 | 55.6 | 49.5 | wake_restart |
-| peak VIN current, wake-up into 0.1 Ohm (mA) | at most 60 | 36.8 | 37.8 | 37.3 | short |
-| READY with the flops powering up at 1 (% of VDD) | at most 10 | 0.0012 | 0.0011 | 0.0002 | isolation |
-| release shifter output in the same run (% of VIN) | at most 10 | 0.00001 | 0.00001 | 0.00002 | isolation |
-| inrush limit, 10 samples (mA) | 25 to 60 | | 34.3 to 38.2 | 34.6 to 37.2 | limit |
-| level-shifter OUT without VDD, from a forced high start (mV) | at most 12 | 0.0000003 | 0.000000002 | 0.00007 | ls_powerup |
+The logic bench printed 0 failures in Icarus and Verilator and the reset test 0 unknown outputs, and the routed sequencer had no routing or antenna violations. The power-down current splits into about 50 nA from VIN and 4.5 nA from VDD (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA. The pass array (6302 um2) read 8.67 Ohm at VSG 1.14 V at ss_cold against the 11.8 Ohm of its own row, and its straps add 99.5 mOhm from VIN to VOUT by the layout script's count from the drawn sizes.
 
-The power-down current at ff_hot is 54.1 nA, of which VIN supplies about 50 nA and VDD about 4.5 nA (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA, and EAO is 0.396 V at no load (0.203 V at ff_hot). In the same CI run `signoff run signoff/hazwake_pass.toml` passed DRC and LVS on the drawn array (6302 um2), and its own row, the on-resistance at VSG 1.14 V and 50 mV, read 8.67 Ohm at ss_cold against 11.8 Ohm. The array's straps add 99.5 mOhm from VIN to VOUT, by the layout script's count from the drawn sizes. The two planted circuit faults and the layout fault were each caught.
-
-The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`, and the array in doc/plots/pass_layout.png, drawn by `make pass-plot`.
+The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`, and the array in doc/plots/pass_layout.png, drawn by `make pass-plot`. The datasheet's other curves are drawn by `make plots`.
 
 ![wake-up at tt](doc/plots/wake_tt.png)
-
-![pass array](doc/plots/pass_layout.png)
 
 ### Runs outside CI
 
@@ -82,24 +57,14 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 - The wake bench with the sequencer's kit cells at transistor level stops with "timestep too small" at a clock edge (15.5 us at tt with the sign-off options). The event view in the sign-off benches avoids it, but the event view's wake-up has not been checked against the transistor view's, which is in the pending list.
 - The event view runs one analysis in a process, so the limit and loop benches are command benches (scripts/run_cases.tcl) that run one ngspice for each case. It also sets maxord=2 for every deck that includes it, because ngspice 45 writes past a heap block with maxord=1 and an XSPICE bridge.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout at 20 mA is 142.2 mV against 250 mV, because the driver pulls GATE to about 26 mV at the dropout point, not 0.3 V as the budget assumed.
-- EAO sits at about 0.2 V at ff_hot with no load, under the 0.3 V that the plan aimed at. The phase margin there is 89 degrees and VOUT stays within the rows.
+- EAO sits at about 0.2 V at ff_hot with no load, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees and VOUT stays within the rows.
 - The model's wake-up agrees with the transistors' within 1.3 % at tt and ss_cold but only within 7.3 % at ff_hot. There the transistors' output overshoots its 1 % band by about 3 mV after the ramp and comes back more slowly than the model's (doc/notes/model-handover.md).
 - The model's pgood threshold and hysteresis, the VIN at which its bias starts, its discharge resistance and its quiescent current are design values, not block runs, and the logic bench runs the model at its typical figures only.
 - The OpenROAD flow synthesises the RTL with its own script, so the routed netlist is not the gate netlist that the event view simulates. The flow's `make lvs` fails as installed and is not run, and the flow's GDS gets no KLayout DRC or LVS.
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VIN | supply | 1.6 to 3.3 V | regulator input and analog supply |
-| VDD | supply | 1.2 V within 10% | logic supply of the EN input, the switched sequencer supply and READY |
-| GND | ground | | common ground and substrate |
-| VREF | input | 0.4 V | reference, taken as ideal |
-| IBIAS | input | 1 uA sink | bias current into an NMOS diode |
-| EN | input | VDD | enable, asynchronous; low switches the sequencer's supply off, holds release and READY low and discharges VOUT; must be low while VDD ramps |
-| CLK | input | VDD | 1 MHz clock |
-| VOUT | output | 1.2 V | regulated output, 0 to 20 mA |
-| READY | output | VDD | high once the limit is released and VOUT has been good for 40 clocks |
+The pins, their levels and the operating conditions are in doc/datasheet.md.
 
 ## Use
 
@@ -108,31 +73,34 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
     make wake     # builds the netlists, runs the wake-up at tt, prints its figures and draws doc/plots/wake_tt.png
     make test     # measurement, logic and layout-rule tests, then signoff run on every configuration and the pending list
 
-`make` alone builds what the benches include: the synthesised sequencer as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side). Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make flow` (the OpenROAD flow into build/flow) and `make logic-bench` (the sequencer's bench around the model).
+`make` alone builds what the benches include: the synthesised sequencer as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side). Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make datasheet-table RUN="..."` (the datasheet's table from the last sign-off reports), `make flow` (the OpenROAD flow into build/flow) and `make logic-bench` (the sequencer's bench around the model).
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 22 min 22 s of wall time on 8 cores (146 CPU-minutes), at commit 40d87d0. The sign-off of hazwake_ldo took 1109 s for its rows and 184 s for its two planted faults, and that of hazwake_pass under half a minute. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of a run's first file to its last, with up to seven other runs on the machine.
+`.ci/run` on a clean clone with an empty HOME took 28 min 17 s of wall time on 8 cores, at commit a74a5e0. The sign-off of hazwake_ldo took 1199 s for its rows and 412 s for its three planted faults, and that of hazwake_pass under half a minute. The faults take longer than their benches because signoff shares the cores among the faults, so the three isolation runs of psw_ready_on_en go two and then one. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of a run's first file to its last, with up to seven other runs on the machine.
 
 | Bench | Corner | Runs | Wall time (s) |
 |---|---|---|---|
-| accuracy | each | 30 samples | 3 to 4 on average, 6 at most |
-| limit | each | 1, and 10 samples | 4 to 6, samples 5 on average, 12 at most |
-| loop | tt, ss_cold, ff_hot | 1 (18 ngspice runs) | 52, 62, 60 |
-| psrr | each | 1 | 4 to 5 |
-| step | each | 1 | 16 to 17 |
-| dropout | ss_cold | 1 | 14 |
-| quiescent | tt | 1 | 21 |
-| ls_powerup | each | 1 | 5 to 6 |
-| powerdown | tt, ss_cold, ff_hot | 1 | 189, 192, 198 |
-| powerup | tt, ss_cold, ff_hot | 1 | 110, 125, 103 |
-| isolation | tt, ss_cold, ff_hot | 1 | 145, 152, 164 |
-| wake | tt, ss_cold, ff_hot | 7 (loads, EN edges, CLK held) | 188, 174, 210 on average; 255 at most |
-| wake_restart | tt, ss_cold, ff_hot | 1 | 228, 215, 241 |
-| wake_vin_late | tt, ss_cold, ff_hot | 1 | 360, 338, 411 |
-| short | tt, ss_cold, ff_hot | 1 | 70, 67, 71 |
+| accuracy | each | 30 samples | 2 to 3 |
+| limit | each | 1, and 10 samples | 3 to 11 |
+| loop | tt, ss_cold, ff_hot | 1 (18 ngspice runs) | 51, 60, 56 |
+| psrr | each | 1 | 2 to 3 |
+| step | each | 1 | 15 to 17 |
+| dropout | ss_cold | 1 | 10 |
+| quiescent | tt | 1 | 18 |
+| ls_powerup | each | 1 | 4 |
+| powerdown | tt, ss_cold, ff_hot | 1 | 157, 152, 156 |
+| powerup | tt, ss_cold, ff_hot | 1 | 95, 105, 93 |
+| isolation | tt, ss_cold, ff_hot | 1 | 176, 194, 214 |
+| wake | tt, ss_cold, ff_hot | 7 (loads, EN edges, CLK held) | 35 to 270 |
+| wake_restart | tt, ss_cold, ff_hot | 1 | 202, 187, 211 |
+| wake_vin_late | tt, ss_cold, ff_hot | 1 | 375, 333, 398 |
+| short | tt, ss_cold, ff_hot | 1 | 64 |
+| model | tt, ss_cold, ff_hot | 1 (6 ngspice runs and one Icarus run) | 252, 238, 284 |
+| logic | once | Icarus and Verilator | 33 |
+| flow | once | OpenROAD flow and a timing run | 54 |
 
-The 300 us wake with VIN late is the longest single run. The transistor-view benches (powerdown, powerup, isolation) take minutes for their few microseconds to milliseconds of transient because of the sequencer's 600 transistors.
+The 300 us wake with VIN late is the longest single run. The transistor-view benches (powerdown, powerup, isolation) take minutes for their few microseconds to milliseconds of transient because of the sequencer's 600 transistors. The model bench spends most of its time on the transistors' wake-up that it compares with.
 
 ## Layout of the repository
 
