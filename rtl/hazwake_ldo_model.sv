@@ -5,21 +5,21 @@
 // corner's figures from the model bench; the bench sets every parameter at
 // its corner from block runs of the transistor netlist.
 module hazwake_ldo_model #(
-    parameter real T_ENABLE = 2.2e-6,     // EN to an equivalent step of the pass current
-    parameter real I_INRUSH = 35.1e-3,    // pass current limit at the inrush level
+    parameter real T_ENABLE = 2.34e-6,    // EN to an equivalent step of the pass current
+    parameter real I_INRUSH = 35.4e-3,    // pass current limit at the inrush level
     parameter real G_INRUSH = 1.25e-3,    // bleed, divider and limit droop at the inrush level
-    parameter real I_LIMIT = 51.1e-3,     // pass current limit at the normal level
-    parameter real TAU_HANDOVER = 0.5e-6, // decay of the pass current from the limit past the target
-    parameter real R_ON = 7.1,            // drawn pass array, fully on
+    parameter real I_LIMIT = 51.0e-3,     // pass current limit at the normal level
+    parameter real TAU_HANDOVER = 0.42e-6,// decay of the pass current from the limit past the target
+    parameter real R_ON = 7.12,           // drawn pass array, fully on
     parameter real V_REG = 1.2012,        // output at no load on the load line
-    parameter real R_OUT = 0.147,         // load regulation
-    parameter real F_CROSS_0 = 1.9e3,     // loop crossover with the divider alone
-    parameter real F_CROSS_1 = 200.0e3,   // at 1 mA
-    parameter real F_CROSS_20 = 936.0e3,  // at 20 mA
-    parameter real PM_0 = 85.0,           // phase margins at the same loads, in degrees
-    parameter real PM_1 = 70.0,
-    parameter real PM_20 = 60.0,
-    parameter real R_DIVIDER = 130.0e3,
+    parameter real R_OUT = 0.149,         // load regulation
+    parameter real F_CROSS_0 = 1.89e3,    // loop crossover with the divider alone
+    parameter real F_CROSS_1 = 63.7e3,    // at 1 mA
+    parameter real F_CROSS_20 = 937.0e3,  // at 20 mA
+    parameter real PM_0 = 73.5,           // phase margins at the same loads, in degrees
+    parameter real PM_1 = 79.8,
+    parameter real PM_20 = 68.6,
+    parameter real R_DIVIDER = 127.0e3,
     parameter real R_DISCHARGE = 86.0,
     parameter real C_OUT = 1.0e-6,
     parameter real V_START = 1.2,         // VIN below which the bias does not start

@@ -190,8 +190,8 @@ test bench-known {known figures and no failed check} -body {
 } -result [list 0 {} \
     [list {frame normal: rel at 73.250 us} {frame en_10ns_before_edge: rel at 73.010 us} \
         {frame en_10ns_after_edge: rel at 73.990 us}] \
-    [list {frame normal: VIN current peak 35.120 mA} {frame pgood_drop: VIN current peak 51.120 mA}] \
-    [list {frame normal: VOUT settled at 1.2011 V} {frame load_20ma: VOUT settled at 1.1983 V}] \
+    [list {frame normal: VIN current peak 35.420 mA} {frame pgood_drop: VIN current peak 51.020 mA}] \
+    [list {frame normal: VOUT settled at 1.2010 V} {frame load_20ma: VOUT settled at 1.1982 V}] \
     [list {checks made: 88}]]
 
 test bench-release-without-pgood {a release on the count alone is caught where VIN comes late} -body {

@@ -32,10 +32,10 @@ proc near {value expected tolerance} {
     return "$value, expected $expected"
 }
 
-# 1.2 V on 1 uF at 35.1 mA less the bleed and the 1 mA load, after 2.2 us
+# 1.2 V on 1 uF at 35.4 mA less the bleed and the 1 mA load, after 2.3 us
 test model-typical {the typical wake-up, and READY after VOUT is in band} -body {
     set wake [model_wake typical]
-    list [near [dict get $wake t_wake_us] [expr {2.2 + 1.2e-6 / (35.1e-3 - 1.25e-3 * 0.6 - 1e-3) * 1e6}] 2.0] \
+    list [near [dict get $wake t_wake_us] [expr {2.3 + 1.2e-6 / (35.4e-3 - 1.25e-3 * 0.6 - 1e-3) * 1e6}] 2.0] \
         [expr {[dict get $wake ready_margin_us] > 0}] \
         [near [dict get $wake vout_settled] 1.2009 0.001]
 } -result {ok 1 ok}
@@ -44,7 +44,7 @@ test model-typical {the typical wake-up, and READY after VOUT is in band} -body 
 # bench from 35.1 mA to 12.1 mA at tt; the model then misses 80 us.
 test model-inrush-fault {the faulted inrush level moves the model's wake-up past 80 us} -body {
     set wake [model_wake fault I_INRUSH 12.1e-3 T_STOP 300e-6]
-    list [near [dict get $wake t_wake_us] [expr {2.2 + 1.2e-6 / (12.1e-3 - 1.25e-3 * 0.6 - 1e-3) * 1e6}] 8.0] \
+    list [near [dict get $wake t_wake_us] [expr {2.3 + 1.2e-6 / (12.1e-3 - 1.25e-3 * 0.6 - 1e-3) * 1e6}] 8.0] \
         [expr {[dict get $wake t_wake_us] > 80}]
 } -result {ok 1}
 

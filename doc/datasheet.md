@@ -155,6 +155,8 @@ The model bench gave these figures in the clean-clone CI run named above (model 
 | transistors' wake-up | 36.79 | 35.87 | 42.21 | us |
 | difference | 1.25 | 1.27 | 7.25 | % |
 
+The planted circuit fault ilim_mirror_length (the sense mirror left at its old length, so it copies four times the sense current) brings the limit bench's inrush level at tt from 35.1 mA to 12.1 mA and its normal level to 14.2 mA. With that inrush level and the model's other default figures, the model's wake-up is 115.9 us instead of 37.2 us, past the 80 us row (tests/model.test, model alone). The model bench itself stops on the faulted circuit at its 20 mA loop run, because the faulted normal level cannot carry 20 mA, so the fault is shown on the model through its inrush figure and not through a whole bench run.
+
 The model's pgood threshold, hysteresis, the VIN at which the bias starts, the discharge resistance and the quiescent current are design values, not block runs. The model's wake-up is within 10 % of the transistors' at every corner, but at ff_hot the margin is small. There the transistors' output overshoots its 1 % band after the ramp and comes back more slowly than the model's, because the pass keeps about 1 mA while the output falls.
 
 ## Sequencer
@@ -174,14 +176,14 @@ The bench around the model (tb/logic/hazwake_logic_tb.sv, signoff bench logic) r
 
 | Frame | Release (us) | READY (us) | VIN peak (mA) |
 |---|---|---|---|
-| normal, 1 mA | 73.25 | 75.25 | 35.1 |
-| EN low for 600 ns across a clock edge during the ramp | 73.65 | 74.65 | 35.1 |
-| EN low for 5 us during the ramp | 73.25 | 74.25 | 35.1 |
-| VIN 100 us after EN | 143.25 | 182.25 | 51.1 |
-| 20 mA during the wake-up | 73.25 | 88.25 | 35.1 |
-| pgood dropping (80 mA for 20 us) | 73.25 | 75.25, again at 191.25 | 51.1 |
-| EN 10 ns before a clock edge | 73.01 | 76.01 | 35.1 |
-| EN 10 ns after a clock edge | 73.99 | 75.99 | 35.1 |
+| normal, 1 mA | 73.25 | 75.25 | 35.4 |
+| EN low for 600 ns across a clock edge during the ramp | 73.65 | 74.65 | 35.4 |
+| EN low for 5 us during the ramp | 73.25 | 74.25 | 35.4 |
+| VIN 100 us after EN | 143.25 | 182.25 | 51.0 |
+| 20 mA during the wake-up | 73.25 | 88.25 | 35.4 |
+| pgood dropping (80 mA for 20 us) | 73.25 | 75.25, again at 191.25 | 51.0 |
+| EN 10 ns before a clock edge | 73.01 | 75.01 | 35.4 |
+| EN 10 ns after a clock edge | 73.99 | 74.99 | 35.4 |
 
 With 20 mA during the wake-up, the output charges at about 14 mA and READY comes 88 us after EN. The specification's wake-up row is at 1 mA, and the bench applies its 80 us only there. The reset test (tb/logic/hazwake_reset_tb.sv) samples release and READY every 10 ns from power-up on the RTL and on the synthesised netlist with the kit's cell models, and counts unknown values.
 

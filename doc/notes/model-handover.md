@@ -10,4 +10,6 @@ The first cut took f_c at the output current. At the start of a wake-up that is 
 
 With the crossover fixed, tt and ss_cold agreed within 1.3 %, but ff_hot read 36.4 us against 42.2 us (13.7 %). At ff_hot the transistors' output overshoots by 14.8 mV after the ramp, beyond the 12 mV of the 1 % band, and needs 3 us to come back. During the ramp the error amplifier is driven out of control by the limit, and it takes time to recover once VOUT passes its target. The small-signal loop cannot show this, because its phase margins (69 to 88 deg) place the gate pole far out.
 
-The model now holds the pass at the limit until VOUT passes its target, and then lets the pass current decay from the limit with a time constant TAU_HANDOVER. The model bench takes that constant from a block run (benches/model/enable.sp) that holds VOUT at 1.0 V at the inrush level and then lets it go with 1.2 kOhm on the output. The overshoot of that run gives the constant through tau (i_limit - i_out - i_out ln(i_limit / i_out)) / C_OUT, which is the overshoot of the model's decay with the output current i_out drawn meanwhile (measure::handover). It reads 0.37 us at tt, 0.22 us at ss_cold and 0.50 us at ff_hot. The model's wake-up then agreed within 1.2 %, 1.2 % and 8.1 % at tt, ss_cold and ff_hot (model bench runs on the schematic with the extracted pass array, before the CI run). At ff_hot the model still comes back into the band faster than the transistors, which keep about 1 mA in the pass while the output falls.
+The model now holds the pass at the limit until VOUT passes its target, and then lets the pass current decay from the limit with a time constant TAU_HANDOVER. The model bench takes that constant from a block run (benches/model/enable.sp) that holds VOUT at 0.6 V at the inrush level and then lets it go with 1.2 kOhm on the output. The overshoot of that run gives the constant through tau (i_limit - i_out - i_out ln(i_limit / i_out)) / C_OUT, which is the overshoot of the model's decay with the output current i_out drawn meanwhile (measure::handover).
+
+The overshoot depends on how long the amplifier was held out of control. Letting VOUT go from 1.0 V gave 13.7 mV at ff_hot and an agreement of 8.1 %, and from 1.1 V 12.8 mV and 9.8 %, against the 14.8 mV of the whole wake-up. From 0.6 V the run gives 14.6 mV, and the constant reads 0.42 us at tt, 0.32 us at ss_cold and 0.52 us at ff_hot. In the clean-clone CI run the model's wake-up then agreed within 1.25 %, 1.27 % and 7.25 % at tt, ss_cold and ff_hot. At ff_hot the model still comes back into the band faster than the transistors, which keep about 1 mA in the pass while the output falls.
