@@ -100,6 +100,8 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 | logic | once | Icarus and Verilator | 33 |
 | flow | once | OpenROAD flow and a timing run | 54 |
 
+A second clean-clone run at commit 19e058c, after the model's defaults and the datasheet, passed in 29 min 4 s with the same verdicts and the same value for every row (1289 s for the rows and 355 s for the faults). CI is therefore close to its 30 minutes. Stopping the model bench's wake-up at 100 us instead of the wake bench's 160 us would save about a minute of it, but at ff_hot the later settled value moves the wake-up time from 42.21 us to 42.05 us, so the model bench keeps the wake bench's 160 us.
+
 The 300 us wake with VIN late is the longest single run. The transistor-view benches (powerdown, powerup, isolation) take minutes for their few microseconds to milliseconds of transient because of the sequencer's 600 transistors. The model bench spends most of its time on the transistors' wake-up that it compares with.
 
 ## Layout of the repository
