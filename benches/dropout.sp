@@ -1,7 +1,7 @@
 hazwake_ldo dropout at 20 mA, VIN ramped slowly through the dropout point
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param vlogic=1.2
+.param vlogic=1.2 capless=0
 
 * VIN holds the corner's value, falls fast to 1.45 V, then at 0.1 mV/us to 1.27 V,
 * so the output capacitor carries about 0.1 mA at the dropout point
@@ -23,9 +23,14 @@ ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
+
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
 vrel rel_ls 0 {vlogic}
 
-xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
+xdut vin vdd 0 vref ibias en clk capless vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
 vslim slim_drv slim_in 0
 cready ready 0 20f

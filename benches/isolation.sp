@@ -1,7 +1,7 @@
 hazwake_ldo release and READY held low while the sequencer's supply comes up
 .include ../spice/hazwake_ldo.spice
 .include ../build/hazwake_seq.spice
-.param vlogic=1.2
+.param vlogic=1.2 capless=0 cout=1u
 .include supplies.sp
 
 * EN rises at 1 us, clock held
@@ -10,7 +10,11 @@ ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
 
-xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
+xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 cready ready 0 20f
 
 * The sequencer's supply starts at 0 V with the release and ready flops

@@ -1,7 +1,7 @@
 hazwake_ldo current limit at one level, with VOUT held below regulation
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param vlogic=1.2 vforce=0.6 rel=1
+.param vlogic=1.2 vforce=0.6 rel=1 capless=0 cout=1u
 .include supplies.sp
 
 * enabled, clock held, the limit level set from the bench (rel 0 inrush, 1 normal)
@@ -9,9 +9,14 @@ ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
+
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
 vrel rel_ls 0 {rel*vlogic}
 
-xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
+xdut vin vdd 0 vref ibias en clk capless vout ready divtop sab sab slim_drv slim_in rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
 cready ready 0 20f
 crel rel_seq 0 5f

@@ -1,6 +1,6 @@
 hazwake_pass on-resistance at vsg 1.14 V and 50 mV
 .include ../spice/hazwake_pass.spice
-.param vlogic=1.2
+.param vlogic=1.2 cout=1u
 .include supplies.sp
 
 * GATE 1.14 V under VIN and VOUT 50 mV under VIN, at the pins

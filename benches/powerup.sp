@@ -1,7 +1,7 @@
 hazwake_ldo supplies ramping with EN low, in both orders
 .include ../spice/hazwake_ldo.spice
 .include ../build/hazwake_seq.spice
-.param vlogic=1.2 tvin=1u tvdd=50u
+.param vlogic=1.2 tvin=1u tvdd=50u capless=0
 
 * VIN and VDD ramp in 10 us, in the order the parameters give
 vvin vin_s 0 pwl(0 0 {tvin} 0 {tvin+10u} {vdd})
@@ -19,7 +19,11 @@ ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
 
-xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
+xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 cready ready 0 20f
 cout vout esr 1u
 resr esr esl 10m

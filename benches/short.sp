@@ -1,7 +1,7 @@
 hazwake_ldo wake-up into a 0.1 ohm short at the output
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param ten=2.25u vlogic=1.2
+.param ten=2.25u vlogic=1.2 capless=0 cout=1u
 
 .include supplies.sp
 
@@ -11,7 +11,11 @@ ren en_s en 50
 vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 50
 
-xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
+xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 cready ready 0 20f
 
 * the short, beside the output capacitor

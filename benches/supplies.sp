@@ -9,8 +9,9 @@ ribias ibias 0 100meg
 vvref vref_s 0 0.4
 rvref vref_s vref 1k
 
-* the off-chip output capacitor
+* the output capacitor: 1 uF off chip with its ESR and ESL, or below 10 nF
+* the load domain's on-chip decoupling behind about 1 ohm of grid
 vcap vout capn 0
-cout capn esr 1u
-resr esr esl 10m
-lesl esl 0 1n
+cout capn esr {cout}
+resr esr esl {cout < 10n ? 1 : 10m}
+lesl esl 0 {cout < 10n ? 1p : 1n}

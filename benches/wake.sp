@@ -1,7 +1,7 @@
 hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param ten=2.25u rload=1.2k clock=1 vlogic=1.2 tstop=160u
+.param ten=2.25u rload=1.2k clock=1 vlogic=1.2 tstop=160u capless=0 cout=1u
 .csparam tstop={tstop}
 
 .include supplies.sp
@@ -12,7 +12,11 @@ ren en_s en 50
 vclk clk_s 0 pulse(0 {clock*vlogic} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 50
 
-xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
+xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 
 * load and the READY input it drives
 rload vout 0 {rload}

@@ -1,7 +1,7 @@
 hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param ten=2.25u rload=1.2k vlogic=1.2
+.param ten=2.25u rload=1.2k vlogic=1.2 capless=0
 
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
 vvin vin_s 0 pwl(0 0 {ten+100u} 0 {ten+110u} {vdd})
@@ -23,7 +23,11 @@ ren en_s en 50
 vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 50
 
-xdut vin vdd 0 vref ibias en clk vout ready hazwake_ldo
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
+xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 
 * load and the READY input it drives
 rload vout 0 {rload}

@@ -1,17 +1,18 @@
 * hazwake_ea: error amplifier with its adaptive tail
 
-.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB
+.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB COMP
 
 * base tail, 16 pmos units
 xtail TAIL VBP VIN VIN sg13_hv_pmos w=32u l=10u ng=16 $ 8 uA, sets the eao pole
 
 * input pair, each in its own well tied to the tail
-xin_ref diode VREF TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ w/l 40 for headroom at low VIN, small drain for the eao pole
+xin_ref COMP VREF TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ w/l 40 for headroom at low VIN, small drain for the eao pole
 xin_fb EAO FB TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ matched to xin_ref
 
 * nmos load, deep in weak inversion so the adaptive loop stays weak
-xload_d diode diode GND GND sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, 80 um2 for offset
-xload_o EAO diode GND GND sg13_hv_nmos w=40u l=2u ng=4 $ matched to xload_d
+* the diode node is the port COMP, for the capless mode's capacitor from VOUT
+xload_d COMP COMP GND GND sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, 80 um2 for offset
+xload_o EAO COMP GND GND sg13_hv_nmos w=40u l=2u ng=4 $ matched to xload_d
 
 * series rc at EAO: the mid-band gain is lower than the dc gain, so the eao
 * pole stays well above crossover at 20 mA while load regulation keeps the dc gain

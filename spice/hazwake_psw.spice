@@ -1,4 +1,4 @@
-.subckt hazwake_psw VDD GND EN PGOOD VDD_SEQ EN_SEQ PGOOD_SEQ REL_CORE RDY_CORE RELEASE READY
+.subckt hazwake_psw VDD GND EN PGOOD VDD_SEQ EN_SEQ PGOOD_SEQ REL_CORE RDY_CORE RELEASE READY CAPLESS CAPLESS_LS CAPLESS_SEQ
 
 * enable input
 * w=0.3u l=0.35u, the least off-state leakage among small lv pmos at ff, 85 c
@@ -99,6 +99,37 @@ xrdyop READY ready_n VDD VDD sg13_lv_pmos w=0.3u l=0.35u
 * as xdisn
 xrdyon READY ready_n GND GND sg13_lv_nmos w=0.3u l=0.13u
 
+* capless strap into the sequencer, held at 0 V while it is off, as PGOOD_SEQ
+* nand of CAPLESS and EN_SEQ, as the pgood nand
+xclsp1 capless_seq_n CAPLESS VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xclsp1
+xclsp2 capless_seq_n EN_SEQ VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xpgn1
+xclsn1 capless_seq_n CAPLESS cls_mid GND sg13_lv_nmos w=0.3u l=0.13u
+* as xpgn1
+xclsn2 cls_mid EN_SEQ GND GND sg13_lv_nmos w=0.3u l=0.13u
+* drives one flop input
+xclsop CAPLESS_SEQ capless_seq_n VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xdisn
+xclson CAPLESS_SEQ capless_seq_n GND GND sg13_lv_nmos w=0.3u l=0.13u
+
+* capless strap into its level shifter, always on
+* CAPLESS AND EN, so the shifter's input is low while EN is low whatever the
+* strap, because a shifter held high draws about 1 uA through its bias device
+* at ff, 85 c.
+* nand of CAPLESS and EN, as the pgood nand
+xcllp1 capless_ls_n CAPLESS VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xcllp1
+xcllp2 capless_ls_n EN VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xpgn1
+xclln1 capless_ls_n CAPLESS cll_mid GND sg13_lv_nmos w=0.3u l=0.13u
+* as xpgn1
+xclln2 cll_mid EN GND GND sg13_lv_nmos w=0.3u l=0.13u
+* drives the shifter input only
+xcllop CAPLESS_LS capless_ls_n VDD VDD sg13_lv_pmos w=0.3u l=0.35u
+* as xdisn
+xcllon CAPLESS_LS capless_ls_n GND GND sg13_lv_nmos w=0.3u l=0.13u
+
 * wire loads
 * header gate and drain switch, across the block
 cw_disable disable GND 5f
@@ -115,5 +146,11 @@ cw_release_n release_n GND 2f
 cw_ready_n ready_n GND 2f
 cw_release RELEASE GND 3f
 cw_ready READY GND 3f
+cw_capless_seq_n capless_seq_n GND 2f
+* out to the capless flop
+cw_capless_seq CAPLESS_SEQ GND 5f
+cw_capless_ls_n capless_ls_n GND 2f
+* across the macro to the capless shifter
+cw_capless_ls CAPLESS_LS GND 10f
 
 .ends hazwake_psw

@@ -1,7 +1,7 @@
 hazwake_ldo supply rejection at a set load
 .include ../../spice/hazwake_ldo.spice
 .include ../../spice/hazwake_seq_event.spice
-.param vlogic=1.2 iload=1m
+.param vlogic=1.2 iload=1m capless=0 cout=1u
 .include ../supplies.sp
 .include ../regulating.sp
 
@@ -10,9 +10,14 @@ ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
+
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
 vrel rel_ls 0 {vlogic}
 
-xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
+xdut vin vdd 0 vref ibias en clk capless vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
 cready ready 0 20f
 crel rel_seq 0 5f

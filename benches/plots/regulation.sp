@@ -1,7 +1,7 @@
 hazwake_ldo output voltage against load and against VIN, ideal reference
 .include ../../spice/hazwake_ldo.spice
 .include ../../spice/hazwake_seq_event.spice
-.param vlogic=1.2
+.param vlogic=1.2 capless=0
 
 * One dc sweep of the step k walks the grid, each point started from the last,
 * because the event view runs one analysis in a process: the load from 0 to
@@ -29,9 +29,14 @@ ven en_s 0 {vlogic}
 ren en_s en 50
 vclk clk_s 0 0
 rclk clk_s clk 50
+
+* mode strap, low for the 1 uF output
+vcapless capless_s 0 {capless*vlogic}
+rcapless capless_s capless 50
+
 vrel rel_ls 0 {vlogic}
 
-xdut vin vdd 0 vref ibias en clk vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
+xdut vin vdd 0 vref ibias en clk capless vout ready divtop sab sab slim slim rel_seq rel_ls hazwake_ldo_open
 vdiv vout divtop 0
 cready ready 0 20f
 crel rel_seq 0 5f
