@@ -89,6 +89,9 @@ proc cases::run {deck case name} {
     puts $channel ".include $cells"
     puts $channel $body
     puts $channel ".param vdd=[environment SIGNOFF_VDD] vlogic=[environment SIGNOFF_VLOGIC]"
+    foreach assignment [mode_parameters] {
+        puts $channel ".param $assignment"
+    }
     if {$case ne ""} {
         foreach assignment [split $case ,] {
             puts $channel ".param $assignment"
@@ -123,6 +126,22 @@ proc cases::figures {text} {
         }
     }
     return $figures
+}
+
+# A row's output mode reaches a command bench as SIGNOFF_CAPLESS and
+# SIGNOFF_COUT, ahead of the case's own parameters.
+proc cases::mode_parameters {} {
+    set assignments {}
+    foreach name {capless cout} {
+        set variable SIGNOFF_[string toupper $name]
+        if {![info exists ::env($variable)]} continue
+        set value $::env($variable)
+        if {![regexp {^[0-9.eE+-]+[a-zA-Z]*$} $value]} {
+            fail "$variable is not a number: '$value'"
+        }
+        lappend assignments $name=$value
+    }
+    return $assignments
 }
 
 proc cases::check {case} {

@@ -41,4 +41,25 @@ test run-no-folder {a run without signoff's folder fails} -body {
     list $status $message
 } -result {1 {SIGNOFF_DIR is not set}}
 
+test mode-parameters {the output mode from signoff's variables, in a fixed order} -body {
+    set saved [array get ::env SIGNOFF_C*]
+    unset -nocomplain ::env(SIGNOFF_CAPLESS) ::env(SIGNOFF_COUT)
+    set none [cases::mode_parameters]
+    set ::env(SIGNOFF_COUT) 100p
+    set ::env(SIGNOFF_CAPLESS) 1
+    set both [cases::mode_parameters]
+    unset ::env(SIGNOFF_CAPLESS) ::env(SIGNOFF_COUT)
+    array set ::env $saved
+    list $none $both
+} -result {{} {capless=1 cout=100p}}
+
+test mode-garbled {a mode variable that is not a number fails} -body {
+    set saved [array get ::env SIGNOFF_C*]
+    set ::env(SIGNOFF_CAPLESS) {1;x}
+    set status [catch {cases::mode_parameters} message]
+    unset ::env(SIGNOFF_CAPLESS)
+    array set ::env $saved
+    list $status $message
+} -result {1 {SIGNOFF_CAPLESS is not a number: '1;x'}}
+
 cleanupTests
