@@ -23,7 +23,7 @@ cready ready 0 20f
 
 .control
 save v(vout) i(vvin) i(vvdd)
-tran 100n 1m
+tran 1u 1m
 let ivin = -i(vvin)
 let ivdd = -i(vvdd)
 let ivin_end = -1e30
