@@ -1,7 +1,11 @@
 hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_ldo.spice
 .include ../spice/hazwake_seq_event.spice
-.param ten=2.25u rload=1.2k clock=1 vlogic=1.2 tstop=160u capless=0 cout=1u
+.param ten=2.25u rload=1.2k clock=1 vlogic=1.2 capless=0 cout=1u
+
+* The capless wake-up settles within about 20 us of EN, so its run stops at
+* 40 us to keep the corners short.
+.param tstop={capless > 0.5 ? 40u : 160u}
 .csparam tstop={tstop}
 
 .include supplies.sp
@@ -12,7 +16,7 @@ ren en_s en 50
 vclk clk_s 0 pulse(0 {clock*vlogic} 0.5u 2n 2n 498n 1u)
 rclk clk_s clk 50
 
-* mode strap, low for the 1 uF output
+* mode strap, low for the 1 uF output and high with capless=1
 vcapless capless_s 0 {capless*vlogic}
 rcapless capless_s capless 50
 
@@ -23,12 +27,12 @@ rload vout 0 {rload}
 cready ready 0 20f
 
 .control
-save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
+save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate) v(xdut.xcore.cl_hv)
 tran 100n $&tstop
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata wake.dat v(en) v(vout) v(ready) iin v(xdut.xcore.gate)
+wrdata wake.dat v(en) v(vout) v(ready) iin v(xdut.xcore.gate) v(xdut.xcore.cl_hv)
 .endc
 .end
