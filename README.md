@@ -77,32 +77,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 28 min 17 s of wall time on 8 cores, at commit a74a5e0. The sign-off of hazwake_ldo took 1199 s for its rows and 412 s for its three planted faults, and that of hazwake_pass under half a minute. The faults take longer than their benches because signoff shares the cores among the faults, so the three isolation runs of psw_ready_on_en go two and then one. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of a run's first file to its last, with up to seven other runs on the machine.
-
-| Bench | Corner | Runs | Wall time (s) |
-|---|---|---|---|
-| accuracy | each | 30 samples | 2 to 3 |
-| limit | each | 1, and 10 samples | 3 to 11 |
-| loop | tt, ss_cold, ff_hot | 1 (18 ngspice runs) | 51, 60, 56 |
-| psrr | each | 1 | 2 to 3 |
-| step | each | 1 | 15 to 17 |
-| dropout | ss_cold | 1 | 10 |
-| quiescent | tt | 1 | 18 |
-| ls_powerup | each | 1 | 4 |
-| powerdown | tt, ss_cold, ff_hot | 1 | 157, 152, 156 |
-| powerup | tt, ss_cold, ff_hot | 1 | 95, 105, 93 |
-| isolation | tt, ss_cold, ff_hot | 1 | 176, 194, 214 |
-| wake | tt, ss_cold, ff_hot | 7 (loads, EN edges, CLK held) | 35 to 270 |
-| wake_restart | tt, ss_cold, ff_hot | 1 | 202, 187, 211 |
-| wake_vin_late | tt, ss_cold, ff_hot | 1 | 375, 333, 398 |
-| short | tt, ss_cold, ff_hot | 1 | 64 |
-| model | tt, ss_cold, ff_hot | 1 (6 ngspice runs and one Icarus run) | 252, 238, 284 |
-| logic | once | Icarus and Verilator | 33 |
-| flow | once | OpenROAD flow and a timing run | 54 |
-
-A second clean-clone run at commit 19e058c, after the model's defaults and the datasheet, passed in 29 min 4 s with the same verdicts and the same value for every row (1289 s for the rows and 355 s for the faults). CI is therefore close to its 30 minutes. Stopping the model bench's wake-up at 100 us instead of the wake bench's 160 us would save about a minute of it, but at ff_hot the later settled value moves the wake-up time from 42.21 us to 42.05 us, so the model bench keeps the wake bench's 160 us.
-
-The 300 us wake with VIN late is the longest single run. The transistor-view benches (powerdown, powerup, isolation) take minutes for their few microseconds to milliseconds of transient because of the sequencer's 600 transistors. The model bench spends most of its time on the transistors' wake-up that it compares with.
+`.ci/run` on a clean clone with an empty HOME took 28 min 17 s on 8 cores at commit a74a5e0; the time of each bench is in doc/notes/ci-timing.md.
 
 ## Layout of the repository
 
