@@ -16,7 +16,8 @@ The analog blocks are hand-written SPICE subcircuits of the kit's sg13_hv device
 | EN | input | VDD | enable, asynchronous. Low switches the sequencer's supply off, holds release and READY low and discharges VOUT. It must be low while VDD ramps |
 | CLK | input | VDD | 1 MHz clock |
 | VOUT | output | 1.2 V | regulated output, 0 to 20 mA |
-| READY | output | VDD | high once the limit is released and VOUT has been good for 40 clocks |
+| READY | output | VDD | high once the limit is released and VOUT has been good for 40 clocks (8 in the capless mode) |
+| CAPLESS | input | VDD | output mode strap, changed only while EN is low. Low for the off-chip 1 uF, high for an on-chip load of 50 to 200 pF with no off-chip capacitor. Without VDD the macro takes the 1 uF mode |
 
 ## Operating conditions
 
@@ -26,7 +27,8 @@ The analog blocks are hand-written SPICE subcircuits of the kit's sg13_hv device
 | VDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Load current | 0 | | 20 | mA |
-| Output capacitor (off chip, ESR 10 mOhm) | | 1 | | uF |
+| Output capacitor (off chip, ESR 10 mOhm), CAPLESS low | | 1 | | uF |
+| On-chip load capacitance (about 1 Ohm of grid), CAPLESS high | 50 | 100 | 200 | pF |
 | CLK frequency | | 1 | | MHz |
 | IBIAS | | 1 | | uA |
 | VREF | | 0.4 | | V |
