@@ -3,9 +3,9 @@ hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k clock=1 vlogic=1.2 capless=0 cout=1u
 
-* The capless wake-up settles within about 20 us of EN, so its run stops at
-* 40 us to keep the corners short.
-.param tstop={capless > 0.5 ? 40u : 160u}
+* runs stop about 25 us after the latest READY (88 us after EN at 20 mA,
+* 19 us in the capless mode) to keep CI short
+.param tstop={capless > 0.5 ? 40u : 120u}
 .csparam tstop={tstop}
 
 .include supplies.sp
