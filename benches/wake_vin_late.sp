@@ -35,7 +35,7 @@ cready ready 0 20f
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
-tran 100n 300u
+tran 100n 230u
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames
