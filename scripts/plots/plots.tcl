@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plots/plots.tcl ?wake|regulation|loop|psrr|dropout ...?
+# usage: tclsh scripts/plots/plots.tcl ?wake|regulation|loop|psrr|dropout|capless_wake|capless_loop ...?
 #
 # Runs the benches behind the datasheet's curves, two simulations at a time,
 # and draws each curve into doc/plots. Without arguments it draws them all.
@@ -15,6 +15,7 @@ set slots 2
 # EN edge of the wake bench, set on every wake row so signoff runs one case
 set enable_us 2.25
 set wake_at [list --at rload=1.2k --at ten=${enable_us}u --at clock=1]
+set capless_at [list --at capless=1 --at cout=100p]
 
 # a bench that signoff runs, with its extracted pass array where it has one
 proc signoff_job {name bench corner args} {
@@ -48,6 +49,14 @@ proc jobs {figure} {
         }
         dropout {
             list [signoff_job dropout_ss_cold dropout ss_cold]
+        }
+        capless_wake {
+            lmap corner {tt ss_cold ff_hot} {
+                signoff_job capless_wake_$corner wake $corner {*}$::wake_at {*}$::capless_at
+            }
+        }
+        capless_loop {
+            list [signoff_job capless_loop_tt loop tt --at capless=1 --at cout=200p]
         }
         default {
             error "unknown figure $figure"
@@ -132,6 +141,25 @@ proc draw {script assignments picture} {
     puts "wrote $picture ($size bytes)"
 }
 
+proc one_folder {pattern} {
+    set paths [glob -nocomplain -types d $pattern]
+    if {[llength $paths] != 1} {
+        error "[llength $paths] folders match $pattern"
+    }
+    lindex $paths 0
+}
+
+# loads 0, 1 mA and 20 mA are the first, fourth and ninth of the loop bench
+proc draw_loop {folder picture} {
+    set assignments {}
+    foreach {name number} {no_load 1 load_1ma 4 load_20ma 9} {
+        set data [one_file $folder/loop_$number.dat]
+        lappend assignments "$name='$data'"
+        figures loop $data [string map {no_load 0ma load_ {}} $name]
+    }
+    draw scripts/plots/loop.gp [join $assignments "; "] $picture
+}
+
 proc figures {kind path {tag ""}} {
     puts [exec tclsh scripts/plots/figures.tcl $kind $path {*}[expr {$tag eq "" ? {} : [list $tag]}]]
 }
@@ -162,16 +190,20 @@ proc plot {figure} {
             draw scripts/plots/regulation.gp "datafile='$data'" $::pictures/regulation_tt.png
         }
         loop {
-            # loads 0, 1 mA and 20 mA are the first, fourth and ninth of the bench
             show loop_tt
-            set folder $::out/loop_tt/spec/loop/tt
-            set assignments {}
-            foreach {name number} {no_load 1 load_1ma 4 load_20ma 9} {
-                set data [one_file $folder/loop_$number.dat]
-                lappend assignments "$name='$data'"
-                figures loop $data [string map {no_load 0ma load_ {}} $name]
+            draw_loop $::out/loop_tt/spec/loop/tt $::pictures/loop_tt.png
+        }
+        capless_loop {
+            show capless_loop_tt
+            draw_loop [one_folder $::out/capless_loop_tt/spec/loop/*] $::pictures/capless_loop_tt.png
+        }
+        capless_wake {
+            set assignments "ten=$::enable_us; xmax=40"
+            foreach corner {tt ss_cold ff_hot} {
+                append assignments "; $corner='[one_file $::out/capless_wake_$corner/spec/wake/*/wake.dat]'"
+                show capless_wake_$corner
             }
-            draw scripts/plots/loop.gp [join $assignments "; "] $::pictures/loop_tt.png
+            draw scripts/plots/wake_corners.gp $assignments $::pictures/capless_wake_corners.png
         }
         psrr {
             show psrr_tt
@@ -193,7 +225,7 @@ proc plot {figure} {
     }
 }
 
-set chosen [expr {[llength $argv] ? $argv : {wake regulation loop psrr dropout}}]
+set chosen [expr {[llength $argv] ? $argv : {wake regulation loop psrr dropout capless_wake capless_loop}}]
 file mkdir $out
 set queue {}
 set running [dict create]

@@ -1,9 +1,11 @@
 # wake-up at three corners from the wake bench's wake.dat files; pass
-# tt, ss_cold and ff_hot (paths) and ten (the EN edge in us) with -e
+# tt, ss_cold and ff_hot (paths) and ten (the EN edge in us) with -e, and
+# xmax (the end of the time axis in us) where it is not 100
 set terminal pngcairo size 720,540 font ",9" noenhanced
 set multiplot layout 3,1
 
-set xrange [-2:100]
+if (!exists("xmax")) xmax = 100
+set xrange [-2:xmax]
 set grid
 set lmargin 10
 set rmargin 3
