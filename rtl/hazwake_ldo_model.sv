@@ -27,7 +27,8 @@ module hazwake_ldo_model #(
     parameter real V_PGOOD_HYST = 0.015,  // at the output, 2.7 times the comparator's
     parameter real I_QUIESCENT = 20.0e-6,
     parameter real V_REF = 0.4,           // reference at which V_REG was taken
-    parameter real STEP = 10.0e-9
+    parameter real STEP = 10.0e-9,
+    parameter bit CAPLESS = 1'b0          // on-chip load only, C_OUT set to it
 ) (
     input  real  vin,
     input  real  vref,
@@ -57,6 +58,8 @@ module hazwake_ldo_model #(
     real i_handover;
     real i_cross;
     real t_cross;
+    real rate;
+    real v_next;
     logic limited;
     logic handing;
 
@@ -129,10 +132,27 @@ module hazwake_ldo_model #(
         // current limit and dropout act on the pass at once
         i_limit = rel ? I_LIMIT : I_INRUSH;
         i_dropout = (vin - vout) / R_ON;
+
+        // In the capless mode the dominant pole is inside the loop, so VOUT
+        // itself settles at the crossover, and the pass supplies the load
+        // and the charge of C_OUT. The 1 uF mode's regulation term scales
+        // with C_OUT and would leave a resistive load on 100 pF unregulated.
+        if (CAPLESS) begin
+            rate = STEP * 2.0 * PI * crossover(i_pass);
+            if (rate > 1.0) rate = 1.0;
+            v_next = vout + rate * (v_target - vout);
+            i_loop = i_out + C_OUT * (v_next - vout) / STEP;
+            if (i_loop > i_limit) i_loop = i_limit;
+            if (i_loop > i_dropout) i_loop = i_dropout;
+            if (i_loop < 0.0 || !enabled) i_loop = 0.0;
+            i_regulate = i_loop;
+        end
+
         if (i_regulate > i_limit) i_regulate = i_limit;
         if (i_regulate < 0.0) i_regulate = 0.0;
         tau = gate_tau(i_regulate > i_loop ? i_regulate : i_loop);
-        if (tau > STEP) i_loop = i_loop + STEP * (i_regulate - i_loop) / tau;
+        if (CAPLESS) i_loop = i_regulate;
+        else if (tau > STEP) i_loop = i_loop + STEP * (i_regulate - i_loop) / tau;
         else i_loop = i_regulate;
         if (i_loop > i_limit) i_loop = i_limit;
         if (i_loop > i_dropout) i_loop = i_dropout;
@@ -141,7 +161,7 @@ module hazwake_ldo_model #(
         // Handover: once at the limit, the amplifier stays out of control
         // until VOUT passes its target, and the pass current then decays
         // from the limit as the amplifier recovers.
-        if (!enabled) limited = 1'b0;
+        if (!enabled || CAPLESS) limited = 1'b0;
         else if (i_loop >= i_limit * 0.999) limited = 1'b1;
         if (limited && vout >= v_target) begin
             limited = 1'b0;
