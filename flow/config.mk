@@ -4,8 +4,11 @@ HAZWAKE_ROOT := $(abspath $(HAZWAKE_FLOW)/..)
 export DESIGN_NAME = hazwake_seq
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(HAZWAKE_ROOT)/rtl/hazwake_seq.sv
-export SYNTH_HDL_FRONTEND = slang
+# The flow places the project's own synthesised netlist instead of running
+# its Yosys script. flow/run_flow.tcl names the one that it synthesised, by
+# default the build's.
+export SYNTH_NETLIST_FILES = $(HAZWAKE_ROOT)/build/flow/hazwake_seq_synth.v
+export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(HAZWAKE_FLOW)/hazwake_seq.sdc
 
 # The clock tree stage unsets SDC_FILE before its hook runs.
@@ -17,9 +20,12 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# fixed seed of the detailed router, the flow's only seed
+export OR_SEED = 1
+
 # floorplan
 export CORE_UTILIZATION = 25
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(HAZWAKE_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(HAZWAKE_FLOW)/fastroute.tcl
 

@@ -1,4 +1,6 @@
-namespace eval flow_reports {}
+namespace eval flow_reports {
+    variable scripts [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
+}
 
 proc flow_reports::read_file {path} {
     if {![file exists $path]} {
@@ -129,4 +131,37 @@ proc flow_reports::antenna_violations {log} {
         error "antenna log: $nets nets but $pins pins"
     }
     return $nets
+}
+
+# The text must hold the one module named, as the flow writes it.
+proc flow_reports::netlist_module {text name} {
+    set modules [regexp -all -inline -line {^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)\s*\(} $text]
+    if {[llength $modules] != 2 || [lindex $modules 1] ne $name} {
+        error "routed netlist: not exactly one module $name"
+    }
+    if {![regexp -line {^\s*endmodule\s*$} $text]} {
+        error "routed netlist: module $name has no end"
+    }
+}
+
+proc flow_reports::sha256 {path} {
+    package require sha256
+    if {![file exists $path]} {
+        error "no file $path"
+    }
+    sha2::sha256 -hex -filename $path
+}
+
+# The routed netlist must be the file that the sequencer's views were
+# written from: equal byte for byte to the build's copy, and held by both
+# views instance for instance, less fill and tap.
+proc flow_reports::check_netlist {routed build event_view} {
+    set reference [file join $build hazwake_seq.v]
+    if {[sha256 $routed] ne [sha256 $reference]} {
+        error "the routed netlist $routed differs from $reference, from which the views were written"
+    }
+    variable scripts
+    source [file join $scripts seq_views.tcl]
+    seq_views::check $reference [file join $build hazwake_seq_event.v] [file join $build hazwake_seq.spice] \
+        $event_view
 }

@@ -1,9 +1,11 @@
+# usage: tclsh flow/run_flow.tcl ?--build?
+
 set flow [file dirname [file normalize [info script]]]
 set root [file dirname $flow]
 source [file join $flow flow_reports.tcl]
 
 proc fail {message} {
-    puts stderr "run_flow: $message"
+    puts stderr "Error: run_flow: $message"
     exit 1
 }
 
@@ -13,6 +15,23 @@ proc tail_of {path} {
     }
     return [join [lrange [split [string trimright $text] \n] end-19 end] \n]
 }
+
+switch -- $argv {
+    "" {set build_mode 0}
+    --build {set build_mode 1}
+    default {fail "usage: run_flow.tcl ?--build?"}
+}
+
+# The folder of the routed netlist and the views is build, unless a test
+# names another, which then holds its own copy of the event view too.
+if {[info exists ::env(SEQ_BUILD_DIR)] && $::env(SEQ_BUILD_DIR) ne ""} {
+    set build [file normalize $::env(SEQ_BUILD_DIR)]
+    set event_view [file join $build hazwake_seq_event.spice]
+} else {
+    set build [file join $root build]
+    set event_view [file join $root spice hazwake_seq_event.spice]
+}
+set netlist [file join $build hazwake_seq.v]
 
 # tools
 if {![info exists ::env(FLOW_HOME)] || ![file readable [file join $::env(FLOW_HOME) Makefile]]} {
@@ -24,21 +43,35 @@ foreach tool {make openroad yosys klayout} {
     }
 }
 
-# fresh work folder
-if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+# Fresh work folder. The build's run leaves the routed netlist that make
+# writes both views from; the bench's run must give that same file.
+if {$build_mode} {
+    set work [file join $build flow]
+    file delete $netlist
+} elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set work [file join [file normalize $::env(SIGNOFF_DIR)] flow]
 } else {
-    set work [file join $root build flow]
+    set work [file join $build flow_bench]
 }
 file delete -force $work
 file mkdir $work
 cd $work
 
+# the project's own synthesis of the RTL as it stands
+set synthesised [file join $work hazwake_seq_synth.v]
+set synth_log [file join $work synth.log]
+if {[catch {exec env SEQ_SYNTH_DIR=$work yosys -c [file join $root scripts synth_seq.tcl] >& $synth_log}]
+        || ![file exists $synthesised]} {
+    fail "synthesis stopped; the end of $synth_log:\n[tail_of $synth_log]"
+}
+
 set make [list make --no-print-directory -f [file join $::env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $flow config.mk] WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=2]
+    DESIGN_CONFIG=[file join $flow config.mk] WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=2 \
+    SYNTH_NETLIST_FILES=$synthesised]
 set results [file join $work results ihp-sg13g2 hazwake_seq base]
 set reports [file join $work reports ihp-sg13g2 hazwake_seq base]
 set logs [file join $work logs ihp-sg13g2 hazwake_seq base]
+set routed [file join $results 6_final.v]
 
 # libraries and extraction rules as the flow sees them
 if {[catch {exec {*}$make print-SLOW_LIB_FILES print-FAST_LIB_FILES print-RCX_RULES 2>@1} settings]} {
@@ -59,6 +92,24 @@ foreach name {SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES} {
 # The flow's own lvs target fails as installed, so it is not run here.
 if {[catch {exec {*}$make finish >& [file join $work flow.log]}]} {
     fail "the flow stopped; the end of [file join $work flow.log]:\n[tail_of [file join $work flow.log]]"
+}
+if {![file exists $routed]} {
+    fail "the flow wrote no $routed"
+}
+
+if {$build_mode} {
+    if {[catch {
+        flow_reports::netlist_module [flow_reports::read_file $routed] hazwake_seq
+        file copy -force $routed $netlist.part
+        file rename -force $netlist.part $netlist
+    } message]} {
+        fail $message
+    }
+    puts "run_flow: routed netlist written to $netlist"
+    exit 0
+}
+if {[catch {flow_reports::check_netlist $routed $build $event_view} message]} {
+    fail $message
 }
 
 # timing and antennas of the routed design

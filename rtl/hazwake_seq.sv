@@ -4,11 +4,14 @@
 // SystemVerilog. The generated SPICE subcircuit names the pin release.
 module hazwake_seq #(
     parameter int RELEASE_COUNT = 72,
-    parameter int QUALIFY_COUNT = 40
+    parameter int QUALIFY_COUNT = 40,
+    parameter int CAPLESS_RELEASE_COUNT = 16,
+    parameter int CAPLESS_QUALIFY_COUNT = 8
 ) (
     input  logic clk,
     input  logic en,
     input  logic pgood,
+    input  logic capless,
     output logic rel,
     output logic ready
 );
@@ -22,13 +25,23 @@ module hazwake_seq #(
     logic pgood_stable;
     logic [COUNT_WIDTH-1:0] count;
     logic [QUALIFY_WIDTH-1:0] qualify;
+    logic capless_mode;
     logic count_done;
+    logic [QUALIFY_WIDTH-1:0] qualify_start;
     logic qualified_next;
 
-    // reset synchroniser, cleared at once by en low
+    // Reset synchroniser, cleared at once by en low. The capless strap is
+    // sampled with it on every edge up to the one that lets reset go, and
+    // then held until en falls, so a strap that moves during a frame changes
+    // nothing.
     always_ff @(posedge clk or negedge en) begin
-        if (!en) reset_sync <= '0;
-        else reset_sync <= {reset_sync[0], 1'b1};
+        if (!en) begin
+            reset_sync <= '0;
+            capless_mode <= 1'b0;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+            if (!reset_sync[1]) capless_mode <= capless;
+        end
     end
     assign reset_n = reset_sync[1];
 
@@ -39,14 +52,15 @@ module hazwake_seq #(
     end
     assign pgood_stable = pgood_sync[1];
 
-    // release count, saturating
+    // release count, saturating at the longer count in either mode
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) count <= '0;
         else if (count != COUNT_WIDTH'(RELEASE_COUNT)) count <= count + 1'b1;
     end
 
-    // true on the edge that brings the count to RELEASE_COUNT, and after it
-    assign count_done = count >= COUNT_WIDTH'(RELEASE_COUNT - 1);
+    // true on the edge that brings the count to the mode's release count, and after it
+    assign count_done = capless_mode ? count >= COUNT_WIDTH'(CAPLESS_RELEASE_COUNT - 1)
+                                     : count >= COUNT_WIDTH'(RELEASE_COUNT - 1);
 
     // Release is a flop of its own, because a decode of the count can
     // glitch and would briefly select the normal current limit. It waits
@@ -57,10 +71,14 @@ module hazwake_seq #(
         else if (count_done && pgood_stable) rel <= 1'b1;
     end
 
-    // consecutive cycles of pgood, saturating
+    // Consecutive cycles of pgood, saturating. The capless mode starts the
+    // count closer to its end, so both modes share one compare. pgood_stable
+    // is low for the first two clocks after reset, so the start value is
+    // loaded before the count begins.
+    assign qualify_start = capless_mode ? QUALIFY_WIDTH'(QUALIFY_COUNT - CAPLESS_QUALIFY_COUNT) : '0;
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) qualify <= '0;
-        else if (!pgood_stable) qualify <= '0;
+        else if (!pgood_stable) qualify <= qualify_start;
         else if (qualify != QUALIFY_WIDTH'(QUALIFY_COUNT)) qualify <= qualify + 1'b1;
     end
 

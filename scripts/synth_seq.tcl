@@ -1,4 +1,5 @@
 # usage: yosys -c scripts/synth_seq.tcl
+# Writes build/hazwake_seq_synth.v, or into the folder SEQ_SYNTH_DIR names.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} {
@@ -11,6 +12,9 @@ if {![file readable $liberty]} {
     exit 1
 }
 set build [file join $root build]
+if {[info exists ::env(SEQ_SYNTH_DIR)] && $::env(SEQ_SYNTH_DIR) ne ""} {
+    set build [file normalize $::env(SEQ_SYNTH_DIR)]
+}
 file mkdir $build
 
 yosys read_liberty -lib $liberty
@@ -34,5 +38,4 @@ yosys opt_clean -purge
 
 yosys check -assert
 yosys tee -o [file join $build hazwake_seq_synth.txt] stat -liberty $liberty
-yosys write_json [file join $build hazwake_seq.json]
-yosys write_verilog -noattr [file join $build hazwake_seq.v]
+yosys write_verilog -noattr [file join $build hazwake_seq_synth.v]

@@ -21,7 +21,7 @@
 
 * switched sequencer supply and isolation
 xpsw VDD GND EN pgood_lv vdd_seq en_seq pgood_seq rel_core rdy_core REL_SEQ READY CAPLESS capless_ls capless_seq hazwake_psw
-xseq CLK en_seq pgood_seq rel_core rdy_core vdd_seq GND hazwake_seq
+xseq CLK en_seq pgood_seq capless_seq rel_core rdy_core vdd_seq GND hazwake_seq
 cw_rel_core rel_core GND 5f $ route from the sequencer to the isolation gates
 cw_rdy_core rdy_core GND 5f $ as cw_rel_core
 

@@ -4,19 +4,24 @@ module hazwake_seq_tb;
 
     localparam int RELEASE_COUNT = 72;
     localparam int QUALIFY_COUNT = 40;
+    localparam int CAPLESS_RELEASE_COUNT = 16;
+    localparam int CAPLESS_QUALIFY_COUNT = 8;
     localparam int HALF_PERIOD = 500;
 
     // edges from the first clk edge that sees en high
     localparam int RELEASE_EDGE = RELEASE_COUNT + 2;
+    localparam int CAPLESS_RELEASE_EDGE = CAPLESS_RELEASE_COUNT + 2;
     localparam int READY_DELAY = 1;
 
     // edges from the first clk edge that sees pgood high
     localparam int QUALIFY_EDGE = QUALIFY_COUNT + 2;
+    localparam int CAPLESS_QUALIFY_EDGE = CAPLESS_QUALIFY_COUNT + 2;
     localparam int PGOOD_RELEASE_EDGE = 3;
 
     logic clk;
     logic en;
     logic pgood;
+    logic capless;
     logic rel;
     logic ready;
 
@@ -27,6 +32,7 @@ module hazwake_seq_tb;
         .clk(clk),
         .en(en),
         .pgood(pgood),
+        .capless(capless),
         .rel(rel),
         .ready(ready)
     );
@@ -83,6 +89,7 @@ module hazwake_seq_tb;
         $timeformat(-9, 0, " ns", 0);
         clk = 1'b0;
         pgood = 1'b0;
+        capless = 1'b0;
 
         // reset from the first instant
         #1 en = 1'b0;
@@ -284,6 +291,88 @@ module hazwake_seq_tb;
         #HALF_PERIOD clk = 1'b0;
         cycles(5);
         check_known("clock resumed in reset");
+
+        // capless mode, strap rising with en as the isolation passes it:
+        // release after 16 counts, READY after 8 clocks of pgood
+        pgood = 1'b1;
+        en = 1'b1;
+        capless = 1'b1;
+        expect_rel_at(CAPLESS_RELEASE_EDGE, "capless wake");
+        expect_ready_at(READY_DELAY, "capless, one edge after rel");
+        pgood = 1'b0;
+        cycles(2);
+        check(ready, 1'b0, "capless, ready after a pgood drop");
+        pgood = 1'b1;
+        expect_ready_at(CAPLESS_QUALIFY_EDGE, "capless, requalified");
+
+        // the strap falling mid-frame changes nothing
+        capless = 1'b0;
+        pgood = 1'b0;
+        cycles(2);
+        pgood = 1'b1;
+        expect_ready_at(CAPLESS_QUALIFY_EDGE, "capless, strap low mid-frame");
+        disable_now("capless frame");
+        cycles(3);
+
+        // capless mode with pgood after the count
+        capless = 1'b1;
+        pgood = 1'b0;
+        en = 1'b1;
+        cycles(CAPLESS_RELEASE_EDGE + 10);
+        check(rel, 1'b0, "capless, rel with pgood low after the count");
+        pgood = 1'b1;
+        expect_rel_at(PGOOD_RELEASE_EDGE, "capless, pgood after the count");
+        expect_ready_at(CAPLESS_QUALIFY_EDGE - PGOOD_RELEASE_EDGE, "capless, pgood after the count");
+        disable_now("capless, pgood after the count");
+        capless = 1'b0;
+        cycles(3);
+
+        // the strap sampled again after en low: a 1 uF frame, where the
+        // strap rises once reset has let go
+        en = 1'b1;
+        cycles(2);
+        capless = 1'b1;
+        expect_rel_at(RELEASE_EDGE - 2, "strap high after reset let go");
+        expect_ready_at(READY_DELAY, "strap high after reset let go");
+        pgood = 1'b0;
+        cycles(2);
+        pgood = 1'b1;
+        expect_ready_at(QUALIFY_EDGE, "strap high mid-frame, requalified");
+        disable_now("strap high mid-frame");
+        cycles(3);
+
+        // The strap is taken on the edge that lets reset go: high just
+        // before it selects the capless counts, low just before it the 1 uF
+        // counts, whatever it was before.
+        capless = 1'b0;
+        en = 1'b1;
+        cycle();
+        capless = 1'b1;
+        expect_rel_at(CAPLESS_RELEASE_EDGE - 1, "strap high before the edge that lets reset go");
+        disable_now("strap high before the edge that lets reset go");
+        cycles(3);
+        en = 1'b1;
+        cycle();
+        capless = 1'b0;
+        expect_rel_at(RELEASE_EDGE - 1, "strap low before the edge that lets reset go");
+        disable_now("strap low before the edge that lets reset go");
+        cycles(3);
+
+        // en low for one clock in a capless count restarts it with the
+        // strap as it is then
+        capless = 1'b1;
+        en = 1'b1;
+        cycles(10);
+        #(HALF_PERIOD / 2) en = 1'b0;
+        #1 check_known("en low for one clock in a capless count");
+        capless = 1'b0;
+        #(HALF_PERIOD / 2 - 1);
+        cycle();
+        #(HALF_PERIOD / 2) en = 1'b1;
+        #(HALF_PERIOD / 2);
+        expect_rel_at(RELEASE_EDGE, "1 uF count after en low in a capless count");
+        disable_now("after en low in a capless count");
+        cycles(3);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -124,7 +124,7 @@ proc logic_bench::main {} {
     set pdk [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
     set cells [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     set models [list [file join $cells sg13g2_udp.v] [file join $cells sg13g2_stdcell.v]]
-    set netlist [file join $root build hazwake_seq.v]
+    set netlist [file join $root build hazwake_seq_event.v]
     foreach path [list {*}$models $netlist] {
         if {![file isfile $path]} {
             error "no file $path"

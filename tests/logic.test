@@ -177,28 +177,30 @@ test bench-no-kit {the bench prints no figure and exits non-zero without the cel
 # The model bench on the sequencer as it is, and on changed copies. The
 # release time is counted from EN rising by hand: two edges through the
 # reset synchroniser and 72 of the count, so 73.25 us with EN 750 ns after an
-# edge, 73.01 us with EN 10 ns before one and 73.99 us 10 ns after. The VIN
-# peaks are the model's limits plus its 20 uA of bias, and the settled
-# outputs its load line at 1 mA and 20 mA with the divider.
+# edge, 73.01 us with EN 10 ns before one and 73.99 us 10 ns after, and 16
+# of the count in the capless frames, so 17.25 us. The VIN peaks are the
+# model's limits plus its 20 uA of bias, and the settled outputs its load
+# line at 1 mA and 20 mA with the divider. Thirteen frames of twelve checks.
 test bench-known {known figures and no failed check} -body {
     set log [icarus hazwake_logic_tb [file join $root rtl hazwake_seq.sv]]
     list [logic_bench::count $log failures] [failed_checks $log] \
-        [regexp -all -inline -line {^frame (?:normal|en_10ns_\w+): rel at [0-9.]+ us} $log] \
+        [regexp -all -inline -line {^frame (?:normal|en_10ns_\w+|capless_normal|capless_load_20ma): rel at [0-9.]+ us} $log] \
         [regexp -all -inline -line {^frame (?:normal|pgood_drop): VIN current peak [0-9.]+ mA$} $log] \
         [regexp -all -inline -line {^frame (?:normal|load_20ma): VOUT settled at [0-9.]+ V$} $log] \
         [regexp -inline -line {^checks made: [0-9]+$} $log]
 } -result [list 0 {} \
     [list {frame normal: rel at 73.250 us} {frame en_10ns_before_edge: rel at 73.010 us} \
-        {frame en_10ns_after_edge: rel at 73.990 us}] \
+        {frame en_10ns_after_edge: rel at 73.990 us} {frame capless_normal: rel at 17.250 us} \
+        {frame capless_load_20ma: rel at 17.250 us}] \
     [list {frame normal: VIN current peak 35.420 mA} {frame pgood_drop: VIN current peak 51.020 mA}] \
     [list {frame normal: VOUT settled at 1.2010 V} {frame load_20ma: VOUT settled at 1.1982 V}] \
-    [list {checks made: 88}]]
+    [list {checks made: 156}]]
 
 test bench-release-without-pgood {a release on the count alone is caught where VIN comes late} -body {
     set log [icarus hazwake_logic_tb [mutant release_on_count \
         "else if (count_done && pgood_stable) rel <= 1'b1;" "else if (count_done) rel <= 1'b1;"]]
     list [logic_bench::count $log failures] [failed_checks $log]
-} -result {1 {{vin_late: rel after two clocks of pgood}}}
+} -result {2 {{vin_late: rel after two clocks of pgood} {capless_vin_late: rel after two clocks of pgood}}}
 
 test bench-late-count {a count of 80 puts READY past 80 us} -body {
     set log [icarus hazwake_logic_tb [mutant count_80 "RELEASE_COUNT = 72" "RELEASE_COUNT = 80"]]
@@ -208,12 +210,21 @@ test bench-late-count {a count of 80 puts READY past 80 us} -body {
     set check "$frame: READY within 80 us of EN rising"
 }]]
 
+test bench-capless-ignored {a sequencer that ignores the strap is caught in the capless frames} -body {
+    set log [icarus hazwake_logic_tb [mutant capless_ignored \
+        "if (!reset_sync\[1\]) capless_mode <= capless;" "if (!reset_sync\[1\]) capless_mode <= 1'b0;"]]
+    list [logic_bench::count $log failures] [failed_checks $log]
+} -result [list 3 [lmap frame {capless_normal capless_en_low_5us capless_pgood_drop} {
+    set check "$frame: READY within 25 us of EN rising"
+}]]
+
 test bench-release-kept {a release kept through EN low is caught in every frame} -body {
     set log [icarus hazwake_logic_tb [mutant release_kept \
         "if (!reset_n) rel <= 1'b0;" "if (!reset_n) rel <= rel === 1'b1;"]]
     list [logic_bench::count $log failures] [failed_checks $log]
-} -result [list 8 [lmap frame {normal en_low_600ns en_low_5us vin_late load_20ma pgood_drop
-        en_10ns_before_edge en_10ns_after_edge} {
+} -result [list 13 [lmap frame {normal en_low_600ns en_low_5us vin_late load_20ma pgood_drop
+        en_10ns_before_edge en_10ns_after_edge capless_normal capless_en_low_5us capless_vin_late
+        capless_load_20ma capless_pgood_drop} {
     set check "$frame: rel and READY low one clock after EN falling"
 }]]
 

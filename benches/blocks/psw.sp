@@ -19,7 +19,7 @@ rpgood pgood_src pgood 50
 * block supply through an ammeter, so the sequencer is counted through the header
 vsense_vdd vdd vdd_dut 0
 xdut vdd_dut 0 en pgood vdd_seq en_seq pgood_seq rel_core rdy_core release ready 0 capless_ls capless_seq hazwake_psw
-xseq clk en_seq pgood_seq rel_core rdy_core vdd_seq 0 hazwake_seq
+xseq clk en_seq pgood_seq capless_seq rel_core rdy_core vdd_seq 0 hazwake_seq
 
 * About three times the clocked sequencer's mean current (2 uA at ff_hot),
 * which a held clock does not draw.

@@ -12,7 +12,7 @@ ren en_src en 50
 vpgood pgood_src 0 pwl(0 0 30u 0 30.002u {vlogic})
 rpgood pgood_src pgood 50
 
-xseq clk en pgood release ready vdd 0 hazwake_seq
+xseq clk en pgood 0 release ready vdd 0 hazwake_seq
 
 * level-shifter input and wire, estimated
 cw_release release 0 10f

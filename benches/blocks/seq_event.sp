@@ -17,7 +17,7 @@ vpgood pgood_src 0 pwl(0 0 10u 0 10.002u {vlogic} 75.7u {vlogic} 75.702u 0 100.2
 + 110.2u {vlogic} 110.202u 0 150u 0 150.002u {vlogic})
 rpgood pgood_src pgood 50
 
-xseq clk en pgood release ready vdd 0 hazwake_seq
+xseq clk en pgood 0 release ready vdd 0 hazwake_seq
 
 * level-shifter input, READY pad driver and routes
 cw_release release 0 20f

@@ -7,6 +7,7 @@ module hazwake_logic_tb;
     localparam real SAMPLE_STEP = 10.0;
     localparam real OFF_TIME = 500.0e3;
     localparam real WAKE_LIMIT = 80.0e3;
+    localparam real CAPLESS_READY_LIMIT = 25.0e3;
     localparam real SETTLE_WINDOW = 10.0e3;
 
     localparam real VIN = 1.8;
@@ -17,8 +18,10 @@ module hazwake_logic_tb;
     localparam real BAND = 0.01;
     localparam real SETTLE_SPAN = 1.0e-3;
     localparam real V_DISCHARGED = 12.0e-3;
+    localparam real C_ON_CHIP = 100.0e-12;
 
     localparam int SAMPLES = 40000;
+    localparam real CAPLESS_GLITCH = 5.0e3;
 
     // checks
     localparam int DISCHARGED = 0;
@@ -32,17 +35,30 @@ module hazwake_logic_tb;
     localparam int FINAL_STATE = 8;
     localparam int RECORD = 9;
     localparam int PREMISE = 10;
-    localparam int CHECKS = 11;
+    localparam int CAPLESS_READY_TIME = 11;
+    localparam int CHECKS = 12;
 
     logic clk = 1'b0;
     logic en;
+    logic capless;
     logic rel;
     logic ready;
     logic pgood;
     real vin;
     real vout;
     real iin;
-    real iload;
+
+    // one model for each output mode, EN to the one that the frame selects
+    logic en_cout;
+    logic en_capless;
+    logic pgood_cout;
+    logic pgood_capless;
+    real vout_cout;
+    real vout_capless;
+    real iin_cout;
+    real iin_capless;
+    real iload_cout;
+    real iload_capless;
     real r_load;
     real i_over;
 
@@ -68,11 +84,19 @@ module hazwake_logic_tb;
     logic sample_pgood [SAMPLES];
 
     hazwake_ldo_model dut (
-        .vin(vin), .vref(0.4), .en(en), .rel(rel), .iload(iload),
-        .vout(vout), .iin(iin), .pgood(pgood)
+        .vin(vin), .vref(0.4), .en(en_cout), .rel(rel), .iload(iload_cout),
+        .vout(vout_cout), .iin(iin_cout), .pgood(pgood_cout)
     );
 
-    hazwake_seq seq (.clk(clk), .en(en), .pgood(pgood), .rel(rel), .ready(ready));
+    // Capless mode with the on-chip load alone on the output. Its crossovers
+    // are still the 1 uF mode's defaults (F_CROSS_0, F_CROSS_1, F_CROSS_20),
+    // because the capless loop runs are not measured yet.
+    hazwake_ldo_model #(.C_OUT(C_ON_CHIP), .CAPLESS(1'b1)) dut_capless (
+        .vin(vin), .vref(0.4), .en(en_capless), .rel(rel), .iload(iload_capless),
+        .vout(vout_capless), .iin(iin_capless), .pgood(pgood_capless)
+    );
+
+    hazwake_seq seq (.clk(clk), .en(en), .pgood(pgood), .capless(capless), .rel(rel), .ready(ready));
 
     // The clock and every stimulus run 5 ns off the model's 10 ns steps, so
     // no flop samples pgood in the step that changes it, whatever order the
@@ -87,7 +111,17 @@ module hazwake_logic_tb;
         end
     end
 
-    always @(vout, r_load, i_over) iload = vout / r_load + i_over;
+    always @(en, capless) begin
+        en_cout = en && !capless;
+        en_capless = en && capless;
+    end
+    always @(capless, vout_cout, vout_capless, iin_cout, iin_capless, pgood_cout, pgood_capless) begin
+        vout = capless ? vout_capless : vout_cout;
+        iin = capless ? iin_capless : iin_cout;
+        pgood = capless ? pgood_capless : pgood_cout;
+    end
+    always @(vout_cout, r_load, i_over) iload_cout = vout_cout / r_load + i_over;
+    always @(vout_capless, r_load, i_over) iload_capless = vout_capless / r_load + i_over;
 
     function automatic string check_name(input int check);
         case (check)
@@ -102,6 +136,7 @@ module hazwake_logic_tb;
             FINAL_STATE: return "rel and READY high before EN falling";
             RECORD: return "waveform record";
             PREMISE: return "frame's stimulus took effect";
+            CAPLESS_READY_TIME: return "READY within 25 us of EN rising";
             default: return "unknown check";
         endcase
     endfunction
@@ -300,13 +335,13 @@ module hazwake_logic_tb;
         scan_band(level);
         scan_pgood(longest_low, ready_falls);
 
-        // the wake-up row is specified at 1 mA with VIN there from EN rising
+        // the wake-up rows are specified at 1 mA with VIN there from EN rising
         timed = load == R_LIGHT && !vin_late;
         if (timed && t_ready_first < 0.0)
-            violate(READY_TIME, $realtime, "READY did not rise");
-        else if (timed && t_ready_first - t_en_rise > WAKE_LIMIT)
-            violate(READY_TIME, t_ready_first, $sformatf("%.3f us after EN rising",
-                (t_ready_first - t_en_rise) / 1.0e3));
+            violate(capless ? CAPLESS_READY_TIME : READY_TIME, $realtime, "READY did not rise");
+        else if (timed && t_ready_first - t_en_rise > (capless ? CAPLESS_READY_LIMIT : WAKE_LIMIT))
+            violate(capless ? CAPLESS_READY_TIME : READY_TIME, t_ready_first,
+                $sformatf("%.3f us after EN rising", (t_ready_first - t_en_rise) / 1.0e3));
         if (rel !== 1'b1 || ready !== 1'b1)
             violate(FINAL_STATE, $realtime, $sformatf("rel %b, READY %b", rel, ready));
 
@@ -323,7 +358,7 @@ module hazwake_logic_tb;
             t_rel_first < 0.0 ? -1.0 : (t_rel_first - t_en_rise) / 1.0e3,
             t_ready_first < 0.0 ? -1.0 : (t_ready_first - t_en_rise) / 1.0e3,
             t_ready_last < 0.0 ? -1.0 : (t_ready_last - t_en_rise) / 1.0e3);
-        if (!timed) $display("frame %s: READY time not held to 80 us", name);
+        if (!timed) $display("frame %s: READY time not held to a limit", name);
         if (glitch_at > 0.0) $display("frame %s: VOUT %.4f V as EN fell in the ramp", name, v_glitch);
         if (overload)
             $display("frame %s: pgood low for %.3f us, READY fell %0d times", name, longest_low / 1.0e3,
@@ -353,6 +388,7 @@ module hazwake_logic_tb;
         i_over = 0.0;
         vin = VIN;
         en = 1'b0;
+        capless = 1'b0;
 
         // name, load, EN after an edge, EN low at and for, VIN late, overload, EN high for
         frame("normal", R_LIGHT, 750.0, 0.0, 0.0, 1'b0, 1'b0, 160.0e3);
@@ -364,6 +400,15 @@ module hazwake_logic_tb;
         frame("pgood_drop", R_LIGHT, 750.0, 0.0, 0.0, 1'b0, 1'b1, 260.0e3);
         frame("en_10ns_before_edge", R_LIGHT, 990.0, 0.0, 0.0, 1'b0, 1'b0, 160.0e3);
         frame("en_10ns_after_edge", R_LIGHT, 10.0, 0.0, 0.0, 1'b0, 1'b0, 160.0e3);
+
+        // capless frames, the strap set while EN is low
+        capless = 1'b1;
+        frame("capless_normal", R_LIGHT, 750.0, 0.0, 0.0, 1'b0, 1'b0, 160.0e3);
+        frame("capless_en_low_5us", R_LIGHT, 750.0, CAPLESS_GLITCH, 5.0e3, 1'b0, 1'b0, 180.0e3);
+        frame("capless_vin_late", R_LIGHT, 750.0, 0.0, 0.0, 1'b1, 1'b0, 280.0e3);
+        frame("capless_load_20ma", R_HEAVY, 750.0, 0.0, 0.0, 1'b0, 1'b0, 200.0e3);
+        frame("capless_pgood_drop", R_LIGHT, 750.0, 0.0, 0.0, 1'b0, 1'b1, 260.0e3);
+        capless = 1'b0;
 
         $display("checks made: %0d", checks_made);
         $display("failures = %0d", failures);

@@ -11,6 +11,7 @@ module hazwake_reset_tb;
 
     logic clk = 1'b0;
     logic en;
+    logic capless;
     logic rel;
     logic ready;
     logic pgood;
@@ -27,7 +28,8 @@ module hazwake_reset_tb;
         .vout(vout), .iin(iin), .pgood(pgood)
     );
 
-    hazwake_seq seq (.clk(clk), .en(en), .pgood(pgood), .rel(rel), .ready(ready));
+    hazwake_seq seq (.clk(clk), .en(en), .pgood(pgood), .capless(capless), .rel(rel),
+        .ready(ready));
 
     // clock and EN 5 ns off the model's 10 ns steps
     initial begin
@@ -65,13 +67,16 @@ module hazwake_reset_tb;
     end
 
     // EN goes low 1 ns after power-up rather than at time 0, where the flops
-    // might not yet wait for its edge; then a wake-up to READY and a restart.
+    // might not yet wait for its edge; then a wake-up to READY and a restart
+    // with the capless strap set while EN is low.
     initial begin
         iload = 0.0;
+        capless = 1'b0;
         #1 en = 1'b0;
         #20_254 en = 1'b1;
         #140_000 en = 1'b0;
-        #10_000 en = 1'b1;
+        #5_000 capless = 1'b1;
+        #5_000 en = 1'b1;
         #10_000 en = 1'b0;
     end
 
