@@ -2,7 +2,7 @@
 
 hazwake_ldo is a 1.2 V, 20 mA PMOS low-dropout regulator hard macro for IHP SG13G2. It supplies the analog domain of an image-sensor chip, which is switched on for each frame and off between frames, so its main figure is the wake-up: from EN rising to a settled output within 80 us. The output capacitor (1 uF off chip, 10 mOhm ESR) sets the dominant pole. A sense device beside the pass array returns a clamped, low-passed share of the load current into the error amplifier's tail, so the amplifier idles at a few microamperes and speeds up with the load. The wake-up charges the output at an inrush current limit. A sequencer on a switched 1.2 V supply releases the limit to its normal level once a fixed count is done and the output-good comparator has agreed for two clocks, and READY rises once the output has stayed good for 40 clocks.
 
-Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv devices on the VDD side), rppd resistors and cap_cmim capacitors in `spice/`. The pass array is drawn from the kit's PCells by `scripts/layout/hazwake_pass.py` and checked and extracted by signoff. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell. Benches that clock it run its event view (the gate netlist with the kit's Verilog cell models in Icarus through ngspice's d_cosim, kit cells at transistor level on every pin); the power-down, power-up, quiescent and isolation benches run the kit's transistor netlists of the same cells. The sequencer is also placed and routed by the kit's OpenROAD flow (`flow/`), and checked in Icarus and Verilator around a real-number model of the regulator (`rtl/hazwake_ldo_model.sv`), whose parameters come from block runs at each corner. The datasheet is doc/datasheet.md.
+Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv devices on the VDD side), rppd resistors and cap_cmim capacitors in `spice/`. The pass array is drawn from the kit's PCells by `scripts/layout/hazwake_pass.py` and checked and extracted by signoff. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell and placed and routed by the kit's OpenROAD flow (`flow/`). Both of its views are written from the routed netlist. Benches that clock it run its event view (the routed gate netlist with the kit's Verilog cell models in Icarus through ngspice's d_cosim, kit cells at transistor level on every pin); the power-down, power-up, quiescent and isolation benches run the kit's transistor netlists of the same cells. The sequencer is also checked in Icarus and Verilator around a real-number model of the regulator (`rtl/hazwake_ldo_model.sv`), whose parameters come from block runs at each corner. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
     make wake     # builds the netlists, runs the wake-up at tt, prints its figures and draws doc/plots/wake_tt.png
     make test     # measurement, logic and layout-rule tests, then signoff run on every configuration and the pending list
 
-`make` alone builds what the benches include: the synthesised sequencer as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side). Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make datasheet-table RUN="..."` (the datasheet's table from the last sign-off reports), `make flow` (the OpenROAD flow into build/flow) and `make logic-bench` (the sequencer's bench around the model).
+`make` alone builds what the benches include: the sequencer, synthesised and routed by the OpenROAD flow in about a minute, as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side), before the build ran the OpenROAD flow. On a clean clone held to two cores, with the flow in the build and the wake bench at eight variants, the build took 66 s and the whole target 14 min 33 s. Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make datasheet-table RUN="..."` (the datasheet's table from the last sign-off reports), `make flow` (the flow bench again into build/flow_bench, which must give the build's routed netlist) and `make logic-bench` (the sequencer's bench around the model).
 
 ## CI timing
 

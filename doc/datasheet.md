@@ -45,7 +45,7 @@ The sources are:
 
 - schematic, extracted pass array: every analog block as a schematic with estimated wire loads, and the pass array as Magic's extraction of the drawn layout (capacitance only). The sequencer runs as its event view (the gate netlist in Icarus through ngspice's d_cosim, with kit cells at transistor level on every pin) in the clocked benches, and as the kit's transistor netlists in the quiescent, power-down, power-up and isolation benches.
 - model against schematic: the model bench, which takes the model's parameters from block runs of the same netlist at the corner and compares the model's wake-up with the transistors'.
-- RTL and gate netlist: the sequencer's bench around the model in Icarus and Verilator, and its reset test on the RTL and the synthesised netlist.
+- RTL and gate netlist: the sequencer's bench around the model in Icarus and Verilator, and its reset test on the RTL and the routed netlist.
 - routed layout: the sequencer placed and routed by the OpenROAD flow and timed at its slow and fast corners with a 5 % derate.
 - extraction: the drawn pass array alone.
 
@@ -163,16 +163,19 @@ The model's pgood threshold, hysteresis, the VIN at which the bias starts, the d
 
 hazwake_seq counts 72 clocks from EN, holds the current limit at the inrush level until the count is done and the synchronised pgood is high, and then releases it. READY rises once pgood has been high for 40 clocks in a row after the release, and falls with the synchronised pgood. EN low resets every register at once.
 
+In the capless mode the counts are 16 and 8 clocks. The sequencer's capless input is the CAPLESS strap, passed by hazwake_psw only while en_seq is high. It is sampled on every clock edge until the one that lets the reset synchroniser go, and then held until EN falls, so a strap that moves during a wake-up changes nothing.
+
 | Register | Width | Function |
 |---|---|---|
 | reset_sync | 2 | reset synchroniser, cleared by EN low |
 | pgood_sync | 2 | pgood synchroniser |
+| capless_mode | 1 | capless strap, held from the end of reset |
 | count | 7 | release count, saturating at 72 |
 | rel | 1 | release of the limit, held until reset |
-| qualify | 6 | clocks of pgood in a row, saturating at 40 |
+| qualify | 6 | clocks of pgood in a row, saturating at 40, starting from 32 in the capless mode |
 | ready | 1 | READY |
 
-The bench around the model (tb/logic/hazwake_logic_tb.sv, signoff bench logic) runs eight frames in Icarus and in Verilator with the model at its typical figures, 11 counted checks a frame. It checks that READY never rises with VOUT out of its 1 % band, that the release waits for two clocks of pgood, that release and READY fall within a clock of EN, that READY falls within three clocks of pgood, that the VIN current stays under 60 mA, and that READY comes within 80 us of EN at 1 mA with VIN present. The times below are from `make logic-bench` (model, typical figures), from the last EN rising edge. Icarus and Verilator gave the same figures.
+The bench around the model (tb/logic/hazwake_logic_tb.sv, signoff bench logic) runs thirteen frames in Icarus and in Verilator with the model at its typical figures, 12 counted checks a frame. The five capless frames run the model's capless mode with 100 pF on the output, and its crossovers are still the 1 uF mode's, because no capless loop figures are measured yet. It checks that READY never rises with VOUT out of its 1 % band, that the release waits for two clocks of pgood, that release and READY fall within a clock of EN, that READY falls within three clocks of pgood, that the VIN current stays under 60 mA, and that READY comes within 80 us of EN at 1 mA with VIN present, or within 25 us in the capless mode. The times below are from `make logic-bench` (model, typical figures), from the last EN rising edge. Icarus and Verilator gave the same figures.
 
 | Frame | Release (us) | READY (us) | VIN peak (mA) |
 |---|---|---|---|
@@ -184,10 +187,15 @@ The bench around the model (tb/logic/hazwake_logic_tb.sv, signoff bench logic) r
 | pgood dropping (80 mA for 20 us) | 73.25 | 75.25, again at 191.25 | 51.0 |
 | EN 10 ns before a clock edge | 73.01 | 75.01 | 35.4 |
 | EN 10 ns after a clock edge | 73.99 | 74.99 | 35.4 |
+| capless, 1 mA | 17.25 | 18.25 | 2.5 |
+| capless, EN low for 5 us during the ramp | 17.25 | 18.25 | 2.5 |
+| capless, VIN 100 us after EN | 117.25 | 124.25 | 2.5 |
+| capless, 20 mA during the wake-up | 17.25 | 18.25 | 21.5 |
+| capless, pgood dropping (80 mA for 20 us) | 17.25 | 18.25, again at 159.25 | 51.0 |
 
-With 20 mA during the wake-up, the output charges at about 14 mA and READY comes 88 us after EN. The specification's wake-up row is at 1 mA, and the bench applies its 80 us only there. The reset test (tb/logic/hazwake_reset_tb.sv) samples release and READY every 10 ns from power-up on the RTL and on the synthesised netlist with the kit's cell models, and counts unknown values.
+With 20 mA during the wake-up, the output charges at about 14 mA and READY comes 88 us after EN. The specification's wake-up row is at 1 mA, and the bench applies its 80 us only there. The reset test (tb/logic/hazwake_reset_tb.sv) samples release and READY every 10 ns from power-up on the RTL and on the routed netlist with the kit's cell models, through a wake-up and a restart with the strap high, and counts unknown values.
 
-The OpenROAD flow (flow/run_flow.tcl, signoff bench flow) synthesises the RTL with its own Yosys script, places it at 25 % utilisation and routes it on sg13g2_stdcell, with the slow and fast Liberty corners and a 5 % derate. The routed netlist is therefore not the netlist that the event view simulates, which scripts/synth_seq.tcl writes. EN and pgood are asynchronous and release and READY are read as levels, so the ports carry a 20 ns bound and no hold check. The flow's own `make lvs` fails as installed and is not run, and no KLayout DRC or LVS is run on the flow's GDS. The worst slack is the hold slack at the fast corner, from pgood_sync[1] to the ready register.
+The OpenROAD flow (flow/run_flow.tcl, signoff bench flow) places the netlist that scripts/synth_seq.tcl synthesises at 25 % utilisation and routes it on sg13g2_stdcell, with the slow and fast Liberty corners and a 5 % derate. Its repair steps add buffers and resize cells, so both views of the sequencer are written from the routed netlist, less fill and tap cells, and the flow bench fails unless its routed netlist equals the one that the views were written from. EN, pgood and the capless strap are asynchronous and release and READY are read as levels, so the ports carry a 20 ns bound and no hold check. The flow's own `make lvs` fails as installed and is not run, and no KLayout DRC or LVS is run on the flow's GDS. The worst slack is the hold slack at the fast corner, from pgood_sync[0] to the ready register (0.126 ns in `signoff sim ... flow` on the routed netlist with the capless input).
 
 ## Open items
 

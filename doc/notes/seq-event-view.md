@@ -1,22 +1,23 @@
 # Sequencer event view
 
-spice/hazwake_seq_event.spice is a second view of the synthesised sequencer for clocked benches. It defines the subcircuit `hazwake_seq clk en pgood release ready VDD VSS`, with the same name and pins as the transistor view build/hazwake_seq.spice, so a bench picks a view by the file it includes. The gate netlist build/hazwake_seq.v runs in Icarus through an XSPICE d_cosim model, with the kit's Verilog cell models, and every pin meets an sg13g2_buf_1 of the kit's cell netlist at transistor level on the pins' VDD and VSS.
+spice/hazwake_seq_event.spice is a second view of the routed sequencer for clocked benches. It defines the subcircuit `hazwake_seq clk en pgood capless release ready VDD VSS`, with the same name and pins as the transistor view build/hazwake_seq.spice, so a bench picks a view by the file it includes. The routed gate netlist less fill and tap cells (build/hazwake_seq_event.v) runs in Icarus through an XSPICE d_cosim model, with the kit's Verilog cell models, and every pin meets the routed netlist's own cell on that pin, from the kit's cell netlist at transistor level on the pins' VDD and VSS. How both views are written from the flow's routed netlist is described in the note on one sequencer netlist.
 
 | Pin | Direction | Inside the view |
 |---|---|---|
-| clk | input | sg13g2_buf_1, 50 fF for the other 18 flop clock pins, adc_bridge |
-| en | input | sg13g2_buf_1, 8 fF for the two reset flops, adc_bridge |
-| pgood | input | sg13g2_buf_1, adc_bridge |
-| release | output | dac_bridge, sg13g2_buf_1, 6 fF for the two gate inputs on the release flop |
-| ready | output | dac_bridge, sg13g2_buf_1 |
-| VDD | supply | the five sg13g2_buf_1 |
-| VSS | ground | the five sg13g2_buf_1 and the pin loads |
+| clk | input | sg13g2_buf_4 of the clock tree's root, adc_bridge |
+| en | input | sg13g2_buf_1 input buffer, adc_bridge |
+| pgood | input | sg13g2_buf_1 input buffer, adc_bridge |
+| capless | input | sg13g2_buf_1 input buffer, adc_bridge |
+| release | output | dac_bridge, sg13g2_buf_1 output buffer |
+| ready | output | dac_bridge, sg13g2_buf_1 output buffer |
+| VDD | supply | the six pin cells |
+| VSS | ground | the six pin cells |
 
-The pin loads are the liberty input capacitances of the cells that the transistor view puts on each pin, less that of the pin's buffer. The adc_bridges switch at vlogic/2, with in_low equal to in_high, because a band between them gives unknown states that the flops count as edges. The dac_bridges drive 0 and vlogic, and vlogic/2 for an unknown output, which the bench's level checks would catch. The bridge and d_cosim delays are set explicitly (10 ps in, 250 ps for the flop's clock-to-output time, 50 ps edges out) instead of the 1 ns defaults. The logic itself has no supply, so the view says nothing about leakage or the power-up state of the flops (E1). Those stay with the transistor view.
+The flow buffers every port, so each pin meets exactly one cell, and the view needs no estimated pin loads. The adc_bridges switch at vlogic/2, with in_low equal to in_high, because a band between them gives unknown states that the flops count as edges. The dac_bridges drive 0 and vlogic, and vlogic/2 for an unknown output, which the bench's level checks would catch. The bridge and d_cosim delays are set explicitly (10 ps in, 250 ps for the flop's clock-to-output time, 50 ps edges out) instead of the 1 ns defaults. The logic itself has no supply, so the view says nothing about leakage or the power-up state of the flops (E1). Those stay with the transistor view.
 
 ## Build
 
-`make` builds build/hazwake_seq_event.vvp from build/hazwake_seq.v with `iverilog -g2012 -s hazwake_seq` and the kit's sg13g2_udp.v and sg13g2_stdcell.v. Icarus 13 prints 68 lines of "sorry: ifnone with an edge-sensitive path is not supported" for the kit's cell models and exits with 0 here. Those lines are expected. The build fails on any other message, on an exit status above 1, on 1 without the expected lines, and on ports other than clk, en, pgood in and rel, ready out in that order, which is the order of the d_cosim vectors. `make seq-event-compile-test` checks that a syntax error, an unknown cell and swapped ports are rejected and leave no output.
+`make` builds build/hazwake_seq_event.vvp from build/hazwake_seq_event.v under the shell rtl/hazwake_seq_event.sv with `iverilog -g2012 -s hazwake_seq_event` and the kit's sg13g2_udp.v and sg13g2_stdcell.v. Icarus 13 prints 68 lines of "sorry: ifnone with an edge-sensitive path is not supported" for the kit's cell models and exits with 0 here. Those lines are expected. The build fails on any other message, on an exit status above 1, on 1 without the expected lines, and on shell ports other than clk, en, pgood, capless in and rel, ready out in that order, which is the order of the d_cosim vectors. `make seq-event-compile-test` checks that a syntax error, an unknown cell, a netlist without the capless port and a shell with swapped ports are rejected and leave no output.
 
 ## Use in a deck
 
@@ -42,6 +43,8 @@ benches/blocks/seq_event.sp feeds VDD through 0.1 Ohm, CLK and EN at vlogic with
 | wall time of the 250 us run (s) | 18.2 | 22.6 | 21.6 |
 
 The three corners ran with `tclsh scripts/blockrun.tcl CORNER benches/blocks/seq_event.sp`, and tt also through `signoff sim` with a scratch configuration outside the project that lists the bench, with the same figures (33 s). Release and READY rise exactly on edges 74 and 75 after EN, release stays low through the ten pgood edges in the restarted count, so EN low for one clock restarted the count, and the late pgood gives release on its third edge and READY on its 42nd. A run of the same deck cut to 100 us took 11.6 s of wall time (7.5 s of CPU) at tt, with seven other ngspice runs on the machine's eight cores.
+
+The event view of the routed netlist, with the capless input tied low, gave at tt (`tclsh scripts/blockrun.tcl tt benches/blocks/seq_event.sp`, 24 s) release at 73.5017 us, READY at 74.5017 us, 0.60 ns from EN falling to either output low, at most 0.21 uV on release and 0.29 uV on READY in the restarted count, and release 2.5007 us and READY 41.5007 us after the late pgood, with no failure.
 
 ## Transistor view of the same bench
 

@@ -15,3 +15,19 @@ Each view names the routed file and its sha256 in its first line. An instance ke
 `make` fails unless both views hold exactly the routed netlist's instances less fill and tap, each as the same cell, the event view's pin cells are routed instances of the same cell, and every view names the same hash. The flow bench (`signoff sim ... flow`) runs the flow again in its own folder and fails unless its 6_final.v equals build/hazwake_seq.v byte for byte and the same check passes. The logic bench's gate reset test and `make logic-icarus-gates` run build/hazwake_seq_event.v.
 
 OpenROAD writes the module's ports in alphabetical order (capless, clk, en, pgood, ready, rel). d_cosim maps its vectors in the order of the top module, so the shell puts them back in the order of the RTL.
+
+## Results
+
+The runs below are at tt with `signoff sim` on the routed netlist with the capless input, the analog blocks as schematics. The isolation bench includes the transistor view, and the wake bench the event view. A clean clone's `make` gave the same routed netlist byte for byte, so the committed event view was left unchanged.
+
+| Bench | Figure | Value |
+|---|---|---|
+| flow | worst slack, hold at the fast corner from pgood_sync[0] to ready | 0.126 ns |
+| flow | routing violations | 0 |
+| logic | failed checks, unknown outputs of the reset test | 0, 0 |
+| isolation | READY peak | 0.0014 % of VDD |
+| isolation | lim_hv peak | 0.000014 % of VIN |
+| isolation | release and ready flop outputs before the gates | 10.9 and 15.3 % of VDD |
+| wake | EN to VOUT within 1 % | 36.785 us |
+| wake | READY after VOUT within 1 % | 39.466 us |
+| wake, capless=1, cout=100p | EN to READY | 18.251 us |
