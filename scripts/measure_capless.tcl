@@ -77,3 +77,88 @@ proc capless::check_settled {figures low high} {
         error "settled VOUT [format %.4f $settled] V is outside $low to $high V"
     }
 }
+
+# Ringing after a small load step. The deviation from the final VOUT (the
+# mean of the window's last tenth) is cut into lobes where it changes sign,
+# and each lobe keeps its largest deviation. Lobes under floor times the
+# largest are dropped and neighbours of one sign merged, so numerical chatter
+# near the final value does not count. The ratio is the largest of each
+# lobe's peak over the one before; a single lobe gives 0.
+proc capless::ringing {times vout t_step {floor 0.02}} {
+    measure::check_lengths $times $vout
+    set t_end [lindex $times end]
+    if {$t_step <= [lindex $times 0] || $t_step >= $t_end} {
+        error "ringing: the step at $t_step s is outside the run"
+    }
+    set final [measure::mean $times $vout [expr {$t_end - 0.1 * ($t_end - $t_step)}] $t_end]
+
+    set lobes {}
+    set peak 0.0
+    foreach t $times v $vout {
+        if {$t < $t_step} continue
+        set deviation [expr {$v - $final}]
+        if {$deviation == 0.0} continue
+        if {$peak != 0.0 && ($deviation > 0) != ($peak > 0)} {
+            lappend lobes $peak
+            set peak 0.0
+        }
+        if {abs($deviation) > abs($peak)} {
+            set peak $deviation
+        }
+    }
+    if {$peak != 0.0} {
+        lappend lobes $peak
+    }
+    set largest [tcl::mathfunc::max 0.0 {*}[lmap p $lobes {expr {abs($p)}}]]
+    if {$largest < 1e-6} {
+        error "ringing: VOUT does not move after the step"
+    }
+    set peaks {}
+    foreach p $lobes {
+        if {abs($p) < $floor * $largest} continue
+        if {[llength $peaks] && ($p > 0) == ([lindex $peaks end] > 0)} {
+            if {abs($p) > abs([lindex $peaks end])} {
+                lset peaks end $p
+            }
+            continue
+        }
+        lappend peaks $p
+    }
+
+    set ratio 0.0
+    for {set k 1} {$k < [llength $peaks]} {incr k} {
+        set ratio [expr {max($ratio, abs([lindex $peaks $k]) / abs([lindex $peaks $k-1]))}]
+    }
+    dict create ratio $ratio peaks $peaks final $final
+}
+
+# overshoot after the load falls at t_return, against the mean of the 2 us before
+proc capless::overshoot {times vout t_return} {
+    measure::check_lengths $times $vout
+    if {$t_return - 2e-6 < [lindex $times 0] || $t_return >= [lindex $times end]} {
+        error "overshoot: the return at $t_return s is outside the run"
+    }
+    set before [measure::mean $times $vout [expr {$t_return - 2e-6}] $t_return]
+    set highest [peak_after $times $vout $t_return]
+    expr {($highest - $before) * 1e3}
+}
+
+# READY's lowest value from t_step to the end, as a share of vlogic. READY
+# must be high at the step, or the run does not show that it is held.
+proc capless::ready_held {times ready t_step vlogic} {
+    measure::check_lengths $times $ready
+    if {$t_step >= [lindex $times end]} {
+        error "ready_held: the step at $t_step s is after the run"
+    }
+    set at_step [measure::value_at $times $ready $t_step]
+    if {$at_step < 0.9 * $vlogic} {
+        error "READY is not high before the step ([format %.3g $at_step] V)"
+    }
+    set lowest $at_step
+    foreach t $times v $ready {
+        if {$t > $t_step && $v < $lowest} {
+            set lowest $v
+        }
+    }
+    expr {100.0 * $lowest / $vlogic}
+}

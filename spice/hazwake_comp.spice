@@ -1,6 +1,6 @@
 * hazwake_comp: compensation of the capless mode, switched out for the 1 uF
 
-.subckt hazwake_comp GATE VOUT COMP CL_HV CL_HVB VIN GND
+.subckt hazwake_comp GATE VOUT COMP CL_HV CL_HVB EN_HVB VIN GND
 
 * miller capacitor across the pass, four plates
 xcm1 GATE m cap_cmim w=91u l=91u $ 12.4 pF a plate, 50 pF in all makes the gate node dominant
@@ -8,17 +8,27 @@ xcm2 GATE m cap_cmim w=91u l=91u $ as xcm1
 xcm3 GATE m cap_cmim w=91u l=91u $ as xcm1
 xcm4 GATE m cap_cmim w=91u l=91u $ as xcm1
 
-* nulling resistor and its switch, on with CL_HVB low
-xrm m rm_s GND rppd w=5u l=7u $ about 380 ohm
-xswm rm_s CL_HVB VOUT VIN sg13_hv_pmos w=200u l=0.45u ng=20 $ about 90 ohm with 1.2 V of vsg
+* nulling resistor and its switch
+* The switch is a transmission gate. At VIN 3.3 V the pmos alone reaches 1.7 kohm,
+* because its well sits 2.1 V above VOUT, and there the nmos has 2.1 V of vgs.
+xrm m rm_s GND rppd w=5u l=6u $ about 330 ohm
+xswm rm_s CL_HVB VOUT VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ about 100 ohm at VIN 1.6 and 1.8 V
+xswm_n rm_s CL_HV VOUT GND sg13_hv_nmos w=40u l=0.45u ng=4 $ carries the switch at VIN 3.3 V
 
-* 1 uF mode: m tied to GATE, so Cm is shorted and m never floats
-xtie m CL_HV GATE VIN sg13_hv_pmos w=2u l=0.45u ng=1 $ carries no current, only holds m
+* m held at ground while disabled, so Cm already holds the off state
+* (GATE at VIN, VOUT at ground) when the switch closes at EN
+xoff m EN_HVB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* 1 uF mode: m tied to GATE only while enabled, so Cm is shorted and m never floats
+xtie m CL_HV tie VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ carries no current, only holds m
+xtie_en tie EN_HVB GATE VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ off while disabled, when xoff holds m
 
 * capacitor into the amplifier's mirror
 xcc VOUT cc_b cap_cmim w=45u l=45u $ 3 pF
-xrc cc_b cc_r GND rppd w=0.5u l=7.5u $ about 4 kohm
-xswc cc_r CL_HV COMP GND sg13_hv_nmos w=2u l=0.45u ng=1 $ on with CL_HV at VIN
+* The series resistance is kept near 2 kohm. At 4 kohm and more, with a
+* small switch, the margin at 1 mA and 200 pF falls to 41 deg at ss_cold.
+xrc cc_b cc_r GND rppd w=0.5u l=3u $ about 1.7 kohm
+xswc cc_r CL_HV COMP GND sg13_hv_nmos w=20u l=0.45u ng=4 $ on with CL_HV at VIN, a few hundred ohm at VIN 1.6 V
 xgnd cc_b CL_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ grounds Cc in the 1 uF mode
 
 cw_m m GND 20f

@@ -1,9 +1,14 @@
 * hazwake_ea: error amplifier with its adaptive tail
 
-.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB COMP
+.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB COMP CL_HV
 
-* base tail, 16 pmos units
-xtail TAIL VBP VIN VIN sg13_hv_pmos w=32u l=10u ng=16 $ 8 uA, sets the eao pole
+* base tail, 16 pmos units, 8 uA
+* In the capless mode seven units are switched out. The miller loop's crossover
+* follows the amplifier's mid-band gain, and at 8 uA it reaches the output
+* pole at 0.1 to 1 mA with 200 pF.
+xtail TAIL VBP VIN VIN sg13_hv_pmos w=18u l=10u ng=9
+xtail_cut tail_cut VBP VIN VIN sg13_hv_pmos w=14u l=10u ng=7
+xtail_sw TAIL CL_HV tail_cut VIN sg13_hv_pmos w=2u l=0.45u ng=1 $ off with CL_HV at VIN
 
 * input pair, each in its own well tied to the tail
 xin_ref COMP VREF TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4 $ w/l 40 for headroom at low VIN, small drain for the eao pole
@@ -31,6 +36,8 @@ xab_pmirror TAIL ab_p VIN VIN sg13_hv_pmos w=8u l=2u ng=2 $ 1:1 into the tail
 
 * power-down
 xab_off SAB_IN EN_HVB GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ keeps the adaptive path off
+* the capless mode has no adaptive share, for the same reason as the cut tail
+xab_cut SAB_IN CL_HV GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ takes the 17 uA of sense current at 20 mA below 0.1 V
 
 cw_tail TAIL GND 10f
 cw_eao EAO GND 5f

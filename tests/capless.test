@@ -268,5 +268,157 @@ test post-wake-capless-vdd {the capless mode needs SIGNOFF_VDD} -body {
     post post_wake.tcl $wake {} {SIGNOFF_CAPLESS 1 SIGNOFF_VDD {}}
 } -result {1 {Error: SIGNOFF_VDD is not set}}
 
+# ringing after a load step
+
+# VOUT after a step at 1 us: a 1 MHz ring of 5 mV times exp(-decay t) sin(wt),
+# whose lobes fall by ratio each, below the final 1.2 V first for a step up
+# (sign -1). The first lobe is 2.94 mV at ratio 0.3 and 3.46 mV at 0.45.
+proc ring {times ratio {sign -1} {frequency 1e6}} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2 * $pi * $frequency}]
+    set decay [expr {-log($ratio) * $omega / $pi}]
+    lmap t $times {
+        if {$t <= 1e-6} {
+            expr {1.2}
+        } else {
+            set s [expr {$t - 1e-6}]
+            expr {1.2 + $sign * 5e-3 * exp(-$decay * $s) * sin($omega * $s)}
+        }
+    }
+}
+
+set ring_times [timeline 2e-9 12e-6]
+
+test ringing {known ratio of successive lobes, and a ratio over 0.5} -body {
+    list [near [dict get [capless::ringing $ring_times [ring $ring_times 0.3] 1e-6] ratio] 0.3 0.01] \
+        [near [dict get [capless::ringing $ring_times [ring $ring_times 0.7] 1e-6] ratio] 0.7 0.01]
+} -result {ok ok}
+
+test ringing-sign {a step up undershoots first, a step down overshoots, with one ratio} -body {
+    set up [capless::ringing $ring_times [ring $ring_times 0.3 -1] 1e-6]
+    set down [capless::ringing $ring_times [ring $ring_times 0.3 1] 1e-6]
+    list [near [lindex [dict get $up peaks] 0] -2.94e-3 0.02e-3] [near [lindex [dict get $down peaks] 0] 2.94e-3 0.02e-3] \
+        [near [dict get $down ratio] [dict get $up ratio] 1e-9]
+} -result {ok ok ok}
+
+test ringing-growing {a ring that grows gives a ratio over 1} -body {
+    set short [timeline 2e-9 6e-6]
+    expr {[dict get [capless::ringing $short [ring $short 1.5] 1e-6] ratio] > 1.2}
+} -result 1
+
+test ringing-damped {a recovery without a second lobe gives 0} -body {
+    set recovery [lmap t $ring_times {
+        expr {$t <= 1e-6 ? 1.2 : 1.2 - 5e-3 * ($t - 1e-6) / 0.3e-6 * exp(1 - ($t - 1e-6) / 0.3e-6)}
+    }]
+    dict get [capless::ringing $ring_times $recovery 1e-6] ratio
+} -result 0.0
+
+test ringing-chatter {a 10 uV ripple on the settled output does not count} -body {
+    set pi [expr {acos(-1.0)}]
+    set noisy [lmap t $ring_times v [ring $ring_times 0.3] {expr {$v + 1e-5 * sin(2 * $pi * 50e6 * $t)}}]
+    near [dict get [capless::ringing $ring_times $noisy 1e-6] ratio] 0.3 0.04
+} -result ok
+
+test ringing-step-outside {a step outside the run fails} -body {
+    capless::ringing $ring_times [ring $ring_times 0.3] 20e-6
+} -returnCodes error -result {ringing: the step at 20e-6 s is outside the run}
+
+test ringing-flat {an output that does not move fails} -body {
+    capless::ringing $ring_times [lrepeat [llength $ring_times] 1.2] 1e-6
+} -returnCodes error -result {ringing: VOUT does not move after the step}
+
+# ringing post script
+
+proc ringing_folder {name ratios} {
+    set path [folder $name]
+    set k 0
+    foreach ratio $ratios {
+        incr k
+        write_table [file join $path ringing_$k.dat] {time v(vout)} [list $::ring_times [ring $::ring_times $ratio]]
+    }
+    return $path
+}
+
+test post-ringing-worst {the worst case of two is printed, in each order} -body {
+    set first [post post_ringing.tcl [ringing_folder ringing_low_high {0.2 0.45}] {2 1u}]
+    set second [post post_ringing.tcl [ringing_folder ringing_high_low {0.45 0.2}] {2 1u}]
+    list [lindex $first 0] [regexp -inline -line {^ringing_(?:ratio|case) = .*$} [lindex $first 1]] \
+        [regexp -all -inline -line {^ringing_(?:ratio|case) = .*$} [lindex $second 1]]
+} -result {0 {{ringing_ratio = 0.45}} {{ringing_ratio = 0.45} {ringing_case = 1}}}
+
+test post-ringing-first {the worst case's first lobe is printed in mV with its sign} -body {
+    set output [lindex [post post_ringing.tcl [ringing_folder ringing_first {0.2 0.45}] {2 1u}] 1]
+    regexp -line {^ringing_first_mv = (\S+)$} $output -> first
+    list [regexp -line {^ringing_case = 2$} $output] [near $first -3.46 0.02]
+} -result {1 ok}
+
+test post-ringing-missing {a missing case fails} -body {
+    post post_ringing.tcl [ringing_folder ringing_short {0.2 0.3}] {3 1u}
+} -match glob -result {1 {Error: no file *ringing_3.dat}}
+
+test post-ringing-garbled {a garbled line fails} -body {
+    set bad [ringing_folder ringing_garbled {0.2}]
+    set channel [open [file join $bad ringing_1.dat]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $bad ringing_1.dat] w]
+    puts -nonewline $channel [regsub {1\.2000000000e\+00} $text {1.2000#00000e+00}]
+    close $channel
+    post post_ringing.tcl $bad {1 1u}
+} -match glob -result {1 {Error: *ringing_1.dat line * is not numeric*}}
+
+test post-ringing-usage {a missing step time fails} -body {
+    post post_ringing.tcl [folder ringing_usage] {2}
+} -result {1 {Error: usage: post_ringing.tcl CASE_COUNT STEP_TIME}}
+
+# capless load step and back, READY through it
+
+# VOUT at 1.2 V dips 40 mV 0.5 us after the step at 120 us and rises 55 mV
+# 0.4 us after the return at 140 us; READY stays high
+set step_times [timeline 10e-9 160e-6]
+set step_vout [pwl {0 1.2 120e-6 1.2 120.5e-6 1.16 122e-6 1.199 140e-6 1.199 140.4e-6 1.254 142e-6 1.2 1 1.2} $step_times]
+set step_ready [lrepeat [llength $step_times] 1.2]
+
+test overshoot {known overshoot, against the level before the return} -body {
+    list [near [capless::overshoot $step_times $step_vout 140e-6] 55.0 1e-6] \
+        [near [capless::overshoot $step_times [lmap v $step_vout {expr {2.4 - $v}}] 140e-6] 0.0 1e-6]
+} -result {ok ok}
+
+test overshoot-outside {a return outside the run fails} -body {
+    capless::overshoot $step_times $step_vout 170e-6
+} -returnCodes error -result {overshoot: the return at 170e-6 s is outside the run}
+
+test ready-held {READY held, and a dip to 0.3 V after the step} -body {
+    set dip [pwl {0 1.2 125e-6 1.2 125.1e-6 0.3 126e-6 0.3 126.1e-6 1.2 1 1.2} $step_times]
+    set early [pwl {0 1.2 100e-6 1.2 100.1e-6 0.3 101e-6 0.3 101.1e-6 1.2 1 1.2} $step_times]
+    list [near [capless::ready_held $step_times $step_ready 120e-6 1.2] 100.0 1e-9] \
+        [near [capless::ready_held $step_times $dip 120e-6 1.2] 25.0 1e-9] \
+        [near [capless::ready_held $step_times $early 120e-6 1.2] 100.0 1e-9]
+} -result {ok ok ok}
+
+test ready-held-low {READY low at the step fails} -body {
+    set late [pwl {0 0 130e-6 0 130.1e-6 1.2 1 1.2} $step_times]
+    capless::ready_held $step_times $late 120e-6 1.2
+} -returnCodes error -result {READY is not high before the step (0 V)}
+
+set step_folder [folder step_capless]
+write_table [file join $step_folder step.dat] {time v(vout) v(ready)} [list $step_times $step_vout $step_ready]
+
+test post-step-capless {SIGNOFF_CAPLESS adds overshoot and READY at the capless step times} -body {
+    post post_step.tcl $step_folder {20u --capless 120u 140u} {SIGNOFF_CAPLESS 1}
+} -result {0 {undershoot_mv = 40
+overshoot_mv = 55
+ready_min_pct = 100}}
+
+test post-step-capless-times {the capless mode needs its step times} -body {
+    post post_step.tcl $step_folder {20u} {SIGNOFF_CAPLESS 1}
+} -result {1 {Error: the capless mode needs --capless CAPLESS_STEP CAPLESS_RETURN}}
+
+test post-step-capless-ready-column {a step.dat without READY fails in the capless mode} -body {
+    set bare [folder step_bare]
+    write_table [file join $bare step.dat] {time v(vout)} [list $step_times $step_vout]
+    post post_step.tcl $bare {20u --capless 120u 140u} {SIGNOFF_CAPLESS 1}
+} -match glob -result {1 {Error: *has no column v(ready)*}}
+
 file delete -force $scratch
 cleanupTests

@@ -153,7 +153,7 @@ test post-step-outside {a step time outside the run prints failed} -body {
 
 test post-step-usage {the step time is required} -body {
     post post_step.tcl [file join $cases step_good] {}
-} -result {1 {Error: usage: post_step.tcl STEP_TIME}}
+} -result {1 {Error: usage: post_step.tcl STEP_TIME ?--capless CAPLESS_STEP CAPLESS_RETURN?}}
 
 test post-step-missing {a missing step.dat fails} -body {
     post post_step.tcl [folder nothing] 20u
