@@ -5,16 +5,18 @@ hazwake_ldo undershoot for a 1 mA to 20 mA load step with a 1 us edge, and back 
 .include supplies.sp
 .include regulating.sp
 
-* enabled, normal limit level
-* The clock is held in the 1 uF mode. In the capless mode it runs, so the
-* sequencer raises READY before the step at 120 us and READY is seen through it.
-ven en_s 0 {vlogic}
-ren en_s en 50
+* normal limit level
+* In the 1 uF mode the run starts enabled from the operating point with the
+* clock held. In the capless mode EN rises at 1 us and the clock runs, so the
+* sequencer is reset and raises READY before the step at 100 us.
 .if (capless > 0.5)
+ven en_s 0 pwl(0 0 1u 0 1.01u {vlogic})
 vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 0.5u 1u)
 .else
+ven en_s 0 {vlogic}
 vclk clk_s 0 0
 .endif
+ren en_s en 50
 rclk clk_s clk 50
 
 * mode strap, low for the 1 uF output
@@ -28,25 +30,28 @@ vdiv vout divtop 0
 cready ready 0 20f
 crel rel_seq 0 5f
 .if (capless > 0.5)
-iload vout 0 pwl(0 1m 120u 1m 121u 20m 140u 20m 141u 1m)
-.csparam tstop=160u
-.csparam tstep=120u
+iload vout 0 pwl(0 1m 100u 1m 101u 20m 120u 20m 121u 1m)
+.csparam tstop=140u
+.csparam tstep=100u
+.csparam tcheck=99u
 .else
 iload vout 0 pwl(0 1m 20u 1m 21u 20m)
 .csparam tstop=60u
 .csparam tstep=20u
+.csparam tcheck=0
 .endif
 
 .control
 save v(vout) i(vdiv) i(vvin) i(vcap) v(xdut.pgood_lv) v(ready)
 tran 20n $&tstop
 
-* The run starts from the operating point, which must regulate, with the
-* pass carrying the load and the divider current and the output capacitor
-* idle before the step.
-let vreg = v(vout)[0]
-let idiv = i(vdiv)[0]
-let iin_excess = -i(vvin)[0] - 1m - idiv
+* The run must regulate before the step (from the operating point in the
+* 1 uF mode), with the pass carrying the load and the divider current and
+* the output capacitor idle.
+meas tran vreg find v(vout) at=$&tcheck
+meas tran idiv find i(vdiv) at=$&tcheck
+meas tran iin find i(vvin) at=$&tcheck
+let iin_excess = -iin - 1m - idiv
 let before = tstep - 5u
 meas tran icap_before avg i(vcap) from=$&before to=$&tstep
 print vreg idiv iin_excess icap_before

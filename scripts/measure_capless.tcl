@@ -79,8 +79,8 @@ proc capless::check_settled {figures low high} {
 }
 
 # Ringing after a small load step. The deviation from the final VOUT (the
-# mean of the window's last tenth) is cut into lobes where it changes sign,
-# and each lobe keeps its largest deviation. Lobes under floor times the
+# mean of the window's last tenth) is cut into lobes where it changes sign
+# after the step, and each lobe keeps its largest deviation. Lobes under floor times the
 # largest are dropped and neighbours of one sign merged, so numerical chatter
 # near the final value does not count. The ratio is the largest of each
 # lobe's peak over the one before; a single lobe gives 0.
@@ -109,6 +109,13 @@ proc capless::ringing {times vout t_step {floor 0.02}} {
     if {$peak != 0.0} {
         lappend lobes $peak
     }
+    # The lobe open at the step holds the load regulation's offset. Unless the
+    # response first grows from there, it is no peak of the ringing.
+    set offset [expr {[measure::value_at $times $vout $t_step] - $final}]
+    if {[llength $lobes] && abs([lindex $lobes 0]) <= abs($offset) * 1.001 + 1e-9} {
+        set lobes [lrange $lobes 1 end]
+    }
+
     set largest [tcl::mathfunc::max 0.0 {*}[lmap p $lobes {expr {abs($p)}}]]
     if {$largest < 1e-6} {
         error "ringing: VOUT does not move after the step"

@@ -319,6 +319,12 @@ test ringing-chatter {a 10 uV ripple on the settled output does not count} -body
     near [dict get [capless::ringing $ring_times $noisy 1e-6] ratio] 0.3 0.04
 } -result ok
 
+test ringing-offset {the load regulation's offset before the step is no lobe} -body {
+    set shifted [lmap t $ring_times v [ring $ring_times 0.3] {expr {$t <= 1e-6 ? $v + 2e-4 : $v}}]
+    set first [capless::ringing $ring_times $shifted 1e-6]
+    list [near [dict get $first ratio] 0.3 0.01] [near [lindex [dict get $first peaks] 0] -2.94e-3 0.02e-3]
+} -result {ok ok}
+
 test ringing-step-outside {a step outside the run fails} -body {
     capless::ringing $ring_times [ring $ring_times 0.3] 20e-6
 } -returnCodes error -result {ringing: the step at 20e-6 s is outside the run}
