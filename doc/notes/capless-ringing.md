@@ -1,0 +1,40 @@
+# Capless ringing and overshoot at light load and 200 pF
+
+The ringing bench (benches/ringing.sp, CAPLESS high) steps the load by 100 uA with a 20 ns edge, 1 us into a run from the operating point, at each of the nine loads. scripts/post_ringing.tcl cuts the deviation from the final VOUT into lobes where it changes sign, drops lobes under 2% of the largest and the load regulation's offset that is open at the step, and prints the largest ratio of a lobe's peak to the one before (ringing_ratio, at most 0.5) with the case and its first lobe. A run is nine ngspice runs of about 14 s each, most of it the operating point, so the window after the step (60 us at no load down to 4 us from 1 mA) costs little.
+
+## Figures
+
+Ringing bench, schematic with the extracted pass array, sizes of the note on the capless compensation, ratio at each load:
+
+| Corner | C_L | 0 | 10 uA | 100 uA | 1 mA | 2 mA | 5 mA | 10 mA | 14 mA | 20 mA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 50 pF | 0.53 | 0.63 | 0.59 | 0.30 | 0.31 | 0.32 | 0.36 | 0.37 | 0.38 |
+| tt | 200 pF | 1.70 | 1.87 | 1.64 | 0.61 | 0.55 | 0.51 | 0.51 | 0.54 | 0.57 |
+| ss_cold | 50 pF | 0.60 | 0.62 | 0.54 | 0.29 | 0.29 | 0.32 | 0.36 | 0.39 | 0.41 |
+| ss_cold | 200 pF | 1.44 | 1.63 | 1.48 | 0.63 | 0.56 | 0.54 | 0.59 | 0.62 | 0.62 |
+| ff_hot | 50 pF | 0.88 | 0.98 | 0.78 | 0.35 | 0.35 | 0.38 | 0.40 | 0.43 | 0.45 |
+| ff_hot | 200 pF | 2.16 | 2.27 | 1.79 | 1.33 | 0.62 | 0.56 | 0.55 | 0.55 | 0.58 |
+
+capless_ringing fails at every corner. The step bench with CAPLESS high and 100 pF at tt gives 24.9 mV of undershoot (at most 65 mV), READY held at 100% of VDD, and 114.5 mV of overshoot on the step back to 1 mA, so capless_overshoot (at most 100 mV) fails as well.
+
+## Cause
+
+At light load the step is large against the load. At 100 uA, 200 pF and tt, VOUT falls 16.8 mV in the first 50 ns, EAO rises from 0.48 V to 0.61 V and GATE falls 50 mV, so the pass current peaks near 330 uA and VOUT overshoots by 27.5 mV. EAO then swings down to 0.07 V and the driver turns off, but GATE can only rise as fast as the driver's diode load charges Cm, and the diode carries the pass current over 200, about 1 uA. VOUT therefore stays high for about 2 us before the loop takes it back. The overshoot on the step from 20 mA to 1 mA is the same weak pull-up of GATE against Cm at the lighter load.
+
+From 1 mA up, the ratio of 0.5 to 0.6 at 200 pF is a ring near 4.5 MHz at 1 mA and 1.5 MHz at 20 mA, which the main loop's margin (62 to 132 deg at tt) does not show. With Cc cut to 0.04 pF it reaches 0.99 at 1 mA, so the COMP path is what damps it.
+
+## Trials
+
+Ringing bench cases at tt and 200 pF, one size changed at a time:
+
+| Change | 100 uA | 1 mA | 20 mA |
+|---|---|---|---|
+| none | 1.64 | 0.61 | 0.57 |
+| Rc 4.5 kOhm (rppd l 8u) | | 0.80 | 0.62 |
+| Cc 1.3 pF | | 0.63 | 0.47 |
+| Rm rppd l 8u (about 520 Ohm at tt, over 560 Ohm at ss_cold) | | 0.54 | 0.55 |
+| Cc 0.04 pF (plate of 5 um) | | 0.99 | 0.56 |
+| Cm 73 pF (plates of 110 um) | 1.14 | 0.39 | 0.41 |
+| a 200 kOhm pull-up from VIN to GATE | 6.27 | 0.71 | |
+
+A larger Cm damps the heavier loads (0.39 to 0.41) at 46% more area, and lowers the margin at no load and ff_hot to 53.5 deg, but leaves the light loads over 1. The light loads need GATE to be pulled up by more than the driver's diode current, for example an active pull-up in hazwake_drv in the capless mode, which is a change of the driver and its own benches. Until then capless_ringing and capless_overshoot stand in the pending list.
