@@ -29,7 +29,7 @@ The lowest margin is at no load and ff_hot, where the crossover (29 kHz) lies ne
 
 Rm, comp_rm block bench, schematic: 427.5 Ohm at tt, 457.3 Ohm at ss_cold, 356.9 Ohm at ff_hot.
 
-In the 1 uF mode the loop bench at tt gives a lowest margin of 55.216 deg (at 100 uA) before these changes and 55.198 deg after, so the switched-out compensation moves it by 0.02 deg.
+In the 1 uF mode the loop bench at tt gives a lowest margin of 55.216 deg (at 100 uA) before these changes and 55.198 deg after, so the switched-out compensation moves it by 0.02 deg. The step bench at tt in the 1 uF mode reads 8.8111 mV of undershoot before and 8.8112 mV after, and the 1 uF wake at tt 36.79 us before and after.
 
 ## Failures met on the way
 
