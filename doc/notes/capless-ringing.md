@@ -15,7 +15,15 @@ Ringing bench, schematic with the extracted pass array, sizes of the note on the
 | ff_hot | 50 pF | 0.88 | 0.98 | 0.78 | 0.35 | 0.35 | 0.38 | 0.40 | 0.43 | 0.45 |
 | ff_hot | 200 pF | 2.16 | 2.27 | 1.79 | 1.33 | 0.62 | 0.56 | 0.55 | 0.55 | 0.58 |
 
-capless_ringing fails at every corner. The step bench with CAPLESS high and 100 pF at tt gives 24.9 mV of undershoot (at most 65 mV), READY held at 100% of VDD, and 114.5 mV of overshoot on the step back to 1 mA, so capless_overshoot (at most 100 mV) fails as well.
+capless_ringing fails at every corner. The step bench with CAPLESS high and 100 pF (schematic, EN at 1 us, clock running, step at 100 us and back at 120 us) gives:
+
+| Corner | Undershoot (mV) | Overshoot (mV) | Lowest READY (% of VDD) |
+|---|---|---|---|
+| tt | 24.9 | 114.5 | 100 |
+| ss_cold | 19.4 | 103.4 | 100 |
+| ff_hot | 32.2 | 128.8 | 100 |
+
+capless_undershoot (at most 65 mV) and capless_ready_held are met, and capless_overshoot (at most 100 mV) fails at every corner. A capless step run takes about 3.5 minutes, most of it the 100 us of wake-up and count before the step, which will shrink once the sequencer's capless counts are in.
 
 ## Cause
 
