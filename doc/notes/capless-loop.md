@@ -35,6 +35,6 @@ In the 1 uF mode the loop bench at tt gives a lowest margin of 55.216 deg (at 10
 
 **First cut at 200 pF.** The first cut (Cm 50 pF, Rm with a pmos switch alone, Cc 3 pF through a 4 kOhm rppd and a w 2u nmos switch, amplifier unchanged) gave on the loop bench a lowest margin of 36.0 deg at tt and 19.5 deg at ss_cold with 200 pF, both at 20 mA, and 7 of 9 loads under 45 deg at ss_cold. At 50 pF tt was 75.4 deg and ss_cold 48.3 deg. There were three causes.
 
-- The amplifier's mid-band gain sets the Miller loop's crossover through the driver's transconductance over Cm, and the output pole sits at the pass transconductance over C_L. Both follow the load in weak inversion, so their ratio does not, and with the 8 uA tail and the adaptive share the crossover reached the output pole at 0.1 to 1 mA with 200 pF (38.6 deg at 100 uA, ss_cold, with an ideal Rm and Cc). Seven tail units and the adaptive share are switched out in the capless mode.
+- The amplifier's mid-band gain sets the Miller loop's crossover through the driver's transconductance over Cm, and the output pole sits at the pass transconductance over C_L. Both follow the load in weak inversion, so their ratio does not, and with the 8 uA tail and the adaptive share the crossover reached the output pole at 0.1 to 1 mA with 200 pF (38.6 deg at 100 uA, ss_cold, on a copy of the loop bench's case deck with an ideal Rm and Cc). Seven tail units and the adaptive share are switched out in the capless mode.
 - The Rm switch was a pmos alone with its well at VIN. At VIN 3.3 V its threshold rises with 2.1 V of reverse bias, and comp_rm read 2.0 kOhm at ff_hot (531 Ohm at tt, 566 Ohm at ss_cold). A second crossing appears above about 560 Ohm at the highest loads. An nmos in parallel, driven by cl_hv, carries the switch at high VIN, and a shorter rppd keeps tt and ss_cold inside the window.
-- The Cc path's nmos switch (w 2u) had only 1.1 V of gate drive at ss_cold and added several kOhm to the 4 kOhm rppd. With the ideal 4 kOhm the margin at 1 mA, 200 pF and ss_cold was 70 deg, and with the real path 40.6 deg. The switch is now w 20u and the rppd about 1.7 kOhm (67.9 deg with the rppd at 2.2 kOhm, 73.2 deg at 1.1 kOhm, on the same bench).
+- The Cc path's nmos switch (w 2u) had only 1.1 V of gate drive at ss_cold and added several kOhm to the 4 kOhm rppd. With an ideal 4 kOhm in its place the margin at 1 mA, 200 pF and ss_cold was 70 deg, and with the real path 40.6 deg. The switch is now w 20u and the rppd about 1.7 kOhm (67.9 deg with the rppd at 2.2 kOhm and 73.2 deg at 1.1 kOhm, on copies of the loop bench's case decks).

@@ -27,13 +27,13 @@ capless_undershoot (at most 65 mV) and capless_ready_held are met, and capless_o
 
 ## Cause
 
-At light load the step is large against the load. At 100 uA, 200 pF and tt, VOUT falls 16.8 mV in the first 50 ns, EAO rises from 0.48 V to 0.61 V and GATE falls 50 mV, so the pass current peaks near 330 uA and VOUT overshoots by 27.5 mV. EAO then swings down to 0.07 V and the driver turns off, but GATE can only rise as fast as the driver's diode load charges Cm, and the diode carries the pass current over 200, about 1 uA. VOUT therefore stays high for about 2 us before the loop takes it back. The overshoot on the step from 20 mA to 1 mA is the same weak pull-up of GATE against Cm at the lighter load.
+At light load the step is large against the load. At 100 uA, 200 pF and tt, VOUT falls 16.8 mV in the first 50 ns, EAO rises from 0.48 V to 0.61 V and GATE falls 50 mV, so the pass current peaks near 330 uA and VOUT overshoots by 27.5 mV. The amplifier then drives EAO down to 0.07 V, which turns the driver off, and EAO takes about 1.3 us to climb back to 0.49 V. Meanwhile GATE stays within 1 mV and the pass carries a few microamperes more than the load, so VOUT stays high until the amplifier has recovered. The first overdrive of GATE and the amplifier's swing of EAO to the rail, not the small-signal loop, make the second lobe larger than the first. The overshoot on the step from 20 mA to 1 mA is taken to have the same cause, which is not yet confirmed on the step bench.
 
 From 1 mA up, the ratio of 0.5 to 0.6 at 200 pF is a ring near 4.5 MHz at 1 mA and 1.5 MHz at 20 mA, which the main loop's margin (62 to 132 deg at tt) does not show. With Cc cut to 0.04 pF it reaches 0.99 at 1 mA, so the COMP path is what damps it.
 
 ## Trials
 
-Ringing bench cases at tt and 200 pF, one size changed at a time:
+Copies of the ringing bench's case decks at tt and 200 pF (schematic), one size changed at a time:
 
 | Change | 100 uA | 1 mA | 20 mA |
 |---|---|---|---|
@@ -44,5 +44,7 @@ Ringing bench cases at tt and 200 pF, one size changed at a time:
 | Cc 0.04 pF (plate of 5 um) | | 0.99 | 0.56 |
 | Cm 73 pF (plates of 110 um) | 1.14 | 0.39 | 0.41 |
 | a 200 kOhm pull-up from VIN to GATE | 6.27 | 0.71 | |
+| driver diode load 1:100 (w 24u) | 1.65 | 0.75 | |
+| driver diode load 1:50 (w 48u) | 10.3 | 0.86 | |
 
-A larger Cm damps the heavier loads (0.39 to 0.41) at 46% more area, and lowers the margin at no load and ff_hot to 53.5 deg, but leaves the light loads over 1. The light loads need GATE to be pulled up by more than the driver's diode current, for example an active pull-up in hazwake_drv in the capless mode, which is a change of the driver and its own benches. Until then capless_ringing and capless_overshoot stand in the pending list.
+A larger Cm damps the heavier loads (0.39 to 0.41) at 46% more area, and lowers the margin at no load and ff_hot to 53.5 deg, but leaves the light loads over 1. A stronger pull-up of GATE, by a resistor or a wider driver diode, makes the light loads worse, so the weak pull-up of GATE is not the limit. What remains to try is to keep EAO from swinging to the rail after the first overdrive (a clamp on EAO, or a smaller or slower Cc path into COMP at light load), with the loop, ringing and step benches at every corner. Until then capless_ringing and capless_overshoot stand in the pending list.
