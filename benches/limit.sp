@@ -3,6 +3,7 @@ hazwake_ldo current limit at one level, with VOUT held below regulation
 .include ../spice/hazwake_seq_event.spice
 .param vlogic=1.2 vforce=0.6 rel=1 capless=0 cout=1u
 .include supplies.sp
+.include strap.sp
 
 * enabled, clock held, the limit level set from the bench (rel 0 inrush, 1 normal)
 ven en_s 0 {vlogic}
@@ -35,7 +36,7 @@ iinj 0 slim_in dc 0 ac 1
 .option keepopinfo
 
 .control
-save v(vout) i(vforce) i(vslim) v(rel_ls) v(xdut.lim_hv)
+save v(vout) i(vforce) i(vslim) v(rel_ls) v(xdut.lim_hv) v(xdut.cl_hv)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -45,6 +46,11 @@ wrdata case.dat loop_gain
 
 setplot previous
 let ilim = i(vforce)
+let strap_end = v(xdut.cl_hv)
+if abs(strap_end - strap_level) > strap_band
+  echo "Error: capless strap at $&strap_end V with EN high, not the mode of the run"
+  quit 1
+end
 print v(xdut.lim_hv) ilim
 if v(rel_ls) > 0.1
   let normal_ma = ilim*1e3

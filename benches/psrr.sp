@@ -4,6 +4,7 @@ hazwake_ldo supply rejection at 20 mA
 .param vlogic=1.2 capless=0 cout=1u
 .include supplies.sp
 .include regulating.sp
+.include strap.sp
 
 * enabled, clock held, normal limit level
 ven en_s 0 {vlogic}
@@ -28,7 +29,7 @@ iload vout 0 20m
 .option keepopinfo
 
 .control
-save v(vout) i(vdiv) i(vvin) v(vin_s)
+save v(vout) i(vdiv) i(vvin) v(vin_s) v(xdut.cl_hv)
 alter vvin acmag = 1
 ac dec 20 100 10meg
 let rejection = -db(v(vout)/v(vin_s))
@@ -44,6 +45,11 @@ let iin_excess = -i(vvin) - 20m - idiv
 print vreg idiv iin_excess
 if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or iin_excess > 0.5m or iin_excess < 0
   echo "Error: operating point out of regulation"
+  quit 1
+end
+let strap_end = v(xdut.cl_hv)
+if abs(strap_end - strap_level) > strap_band
+  echo "Error: capless strap at $&strap_end V with EN high, not the mode of the run"
   quit 1
 end
 

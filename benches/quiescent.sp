@@ -4,6 +4,7 @@ hazwake_ldo quiescent current at no load, read at the end of a transient
 .param vlogic=1.2 capless=0 cout=1u
 .include supplies.sp
 .include regulating.sp
+.include strap.sp
 
 * enabled, clock held, normal limit level as after the count
 ven en_s 0 {vlogic}
@@ -23,13 +24,19 @@ cready ready 0 20f
 crel rel_seq 0 5f
 
 .control
-save v(vout) i(vvin) i(vcap) i(vdiv)
+save v(vout) i(vvin) i(vcap) i(vdiv) v(xdut.cl_hv)
 tran 1u 300u
 let iin = -i(vvin)
 meas tran iin_end avg iin from=280u to=300u
 meas tran icap avg i(vcap) from=280u to=300u
 meas tran idiv avg i(vdiv) from=280u to=300u
 meas tran vout_end avg v(vout) from=280u to=300u
+let strap_end = -1
+meas tran strap_end avg v(xdut.cl_hv) from=280u to=300u
+if abs(strap_end - strap_level) > strap_band
+  echo "Error: capless strap at $&strap_end V with EN high, not the mode of the run"
+  quit 1
+end
 
 * With VOUT above regulation the pass turns off and the output capacitor
 * feeds the divider, so VIN current lacks the divider's share. The pass

@@ -4,6 +4,7 @@ hazwake_ldo wake-up into a 0.1 ohm short at the output
 .param ten=2.25u vlogic=1.2 capless=0 cout=1u
 
 .include supplies.sp
+.include strap.sp
 
 * enable and clock with 2 ns edges through 50 ohm
 ven en_s 0 pwl(0 0 {ten} 0 {ten+2n} {vlogic})
@@ -23,7 +24,7 @@ vshort vout short 0
 rshort short 0 0.1
 
 .control
-save v(vout) i(vvin) i(vshort) v(xdut.xcore.lim_hv) v(ready)
+save v(vout) i(vvin) i(vshort) v(xdut.xcore.lim_hv) v(ready) v(xdut.xcore.cl_hv)
 tran 20n 40u
 let iin = -i(vvin)
 let iin_peak = -1
@@ -36,6 +37,12 @@ meas tran lim_hv_peak max v(xdut.xcore.lim_hv) from=0 to=40u
 meas tran ready_peak max v(ready) from=0 to=40u
 if iin_peak < 0 or ishort_end < 0 or lim_hv_peak < 0 or ready_peak < 0
   echo "Error: a measure failed"
+  quit 1
+end
+let strap_end = -1
+meas tran strap_end avg v(xdut.xcore.cl_hv) from=30u to=40u
+if abs(strap_end - strap_level) > strap_band
+  echo "Error: capless strap at $&strap_end V with EN high, not the mode of the run"
   quit 1
 end
 
