@@ -64,3 +64,28 @@ Every clocked bench now runs the sequencer's event view, so the failure no longe
 | maxord=2 reltol=1e-3 | 2.26 us | vdd |
 
 The event view gives t_wake_us 36.79 and READY 39.46 us after VOUT at tt in the same bench. The agreement within 1 us is therefore not shown, and it stays in the pending list.
+
+## Which node and which device
+
+The node in the message is not the place where the run goes wrong. ngspice names the first node, in the order in which the netlist created its nodes, that fails the convergence test in the last iteration, at a step of 1.25e-19 s. To find the failing set, copies of the transistor wake deck were run with the nodes numbered in other orders and with the supplies split, at tt, each run single-threaded and capped at 400,000 time points (2,000,000 for the sign-off options). None of these copies is part of the project, and the circuit in each is the macro's own.
+
+| Deck | Options after the sign-off options | Stopped at | Named node |
+|---|---|---|---|
+| as in make wake-transistor | none | 15.50 us (clock edge) | vin |
+| sequencer's nets numbered last | none | 7.5006 us (clock edge) | vin |
+| as in make wake-transistor | maxord=2 reltol=1e-3 | 2.26 us | vdd |
+| a 0 V source in series with every block's VIN, VDD and VDD_SEQ pin | maxord=2 reltol=1e-3 | 2.26388 us | vin |
+| as above with 0.1 Ohm in each pin, and VIN and VDD straight from their sources | maxord=2 reltol=1e-3 | 2.26417 us | ibias |
+| sequencer's nets numbered first | maxord=2 reltol=1e-3 | 2.26388 us | first net of the sequencer (n8) |
+| sequencer's nets numbered last | maxord=2 reltol=1e-3 | 2.26388 us | vdd |
+| sequencer's nets numbered last | maxord=2 reltol=1e-3 pivrel=0.1 | 2.26388 us | vin |
+| sequencer's nets numbered last | maxord=2 reltol=1e-3 rshunt=1e8 | 2.26838 us | vin |
+| sequencer's nets numbered last, event view in place of the transistors | maxord=2 reltol=1e-3 | ran through 10 us | |
+
+Only the numbering changes the named node, and with the sequencer first or last the run names the first node that can fail at all: node 1, or the first bench node not held by an ideal source. The VIN and VDD rails (0.1 Ohm to their sources, so a wrong iterate of a few mA already fails them), the 1 uA bias input and the sequencer's nets all fail in the same iteration. The Newton iterate is wrong everywhere at once, which is what a nearly singular solve gives, and no single device's node stands out. Stricter pivoting (pivrel 0.1) and a conductance of 10 nS from every node to ground (rshunt 1e8) leave the stop within 5 ns of where it was, so neither a poor pivot nor a floating node is the cause.
+
+The 2.26 us stop is not at a clock edge. EN rose at 2.25 us, and the header is charging VDD_SEQ at 0.26 mA. In the last accepted point VDD_SEQ is at 0.31 V (0.18 V 5 ns before), en_seq is still low, the VIN current is 4.7 uA, all of it in the EN shifter, and every other block draws under 3 nA from VIN. The sequencer's cells are powering up through their threshold region. The stop needs the kit cells at transistor level, because the same deck with the event view runs through. This fits the toggle-flop runs above: the failing devices are the kit's standard cells under PSP, at a clock edge or while their supply crosses the threshold, and not a node of the macro's own blocks.
+
+No netlist or bench change was found that lets the transistor view reach the release, so READY and t_wake_us of the two views are still not compared, and the item stays pending. The figures come from the schematic (transistor view of the sequencer, pass array as schematic) in runs of scripts/blockrun.tcl.
+
+`make wake-transistor` now caps the run at 3,000,000 time points (WAKE_STEPS), and reports a run that reaches the cap as ended at its step count rather than as complete.
