@@ -8,7 +8,8 @@
 # with CAPLESS low on 100 pF, and writes build/capless/wrong_strap.txt.
 #
 # A case that does not regulate, rings or stops on a timestep is recorded as
-# it is. An ngspice run that ends for any other reason fails the target.
+# it is. A run that signoff timed out is written in the table as such, and
+# like an ngspice run that ends for any other reason it fails the target.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure_capless.tcl]
@@ -84,6 +85,19 @@ proc failure {logs} {
         }
     }
     return [list crash "no known cause in [join [lmap path $logs {file tail $path}] {, }]"]
+}
+
+# signoff's line for a bench that ngspice did not finish in its time, or
+# nothing; the bench name must start the line, so other benches' lines and
+# other corners' runs of a longer name are left alone
+proc timed_out {log bench} {
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^(\S+) [^:]*: (ngspice had not finished after \d+ minutes)} $line -> name text]
+                && $name eq $bench} {
+            return $text
+        }
+    }
+    return ""
 }
 
 proc signoff_sim {config out arguments} {
@@ -193,13 +207,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                             continue
                         }
                         lassign [failure [glob -nocomplain -directory $run loop_case*.log]] kind text
-                        if {$kind eq "crash"} {
+                        if {$kind eq "crash" && [set late [timed_out $out.log loop_$load]] ne ""} {
+                            lassign [list "timed out" $late] kind text
+                        }
+                        if {$kind in {crash "timed out"}} {
                             lappend crashes "$name loop at $load: $text"
                         }
                         append table "| $load | - | - | $kind: $text |\n"
                     }
                     set figures [wake_result [run_folder $out wake]]
-                    if {[lindex [dict get $figures status] 0] eq "crash"} {
+                    if {[lindex [dict get $figures status] 0] eq "crash" && [set late [timed_out $out.log wake]] ne ""} {
+                        dict set figures status [list "timed out" $late]
+                    }
+                    if {[lindex [dict get $figures status] 0] in {crash "timed out"}} {
                         lappend crashes "$name wake: [lindex [dict get $figures status] 1]"
                     }
                     append table "\nWake-up at 1 mA, 160 us run: EN to VOUT within 1% (us) | READY less VOUT\
@@ -208,7 +228,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 write_file [file join $folder wrong_strap.txt] $table
                 puts -nonewline $table
                 if {[llength $crashes]} {
-                    error "ngspice ended without a known cause: [join $crashes {; }]"
+                    error "ngspice ended without a figure or a known cause: [join $crashes {; }]"
                 }
             }
             default {

@@ -116,6 +116,20 @@ test wake-result-no-enable {a wake.dat without an EN edge fails} -body {
     wake_result $run
 } -returnCodes error -match glob -result {no EN edge in *wake.dat}
 
+test timed-out {signoff's time-out line of the named bench, and of no other} -body {
+    set log [file join $scratch sim.log]
+    set channel [open $log w]
+    puts $channel "loop_0 tt capless=0.0: vreg=1.2045, pm_deg=-10.323"
+    puts $channel "wake_restart tt capless=0.0: ngspice had not finished after 12 minutes (patience = 1); see x/run.log"
+    puts $channel "wake tt capless=0.0 cout=100p: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see y/run.log"
+    close $channel
+    list [timed_out $log wake] [timed_out $log wake_restart] [timed_out $log loop_0] [timed_out $log wak]
+} -result {{ngspice had not finished after 30 minutes} {ngspice had not finished after 12 minutes} {} {}}
+
+test timed-out-missing {a missing signoff log fails} -body {
+    timed_out [file join $scratch none.log] wake
+} -returnCodes error -match glob -result {couldn't open *none.log*}
+
 test run-folder {a bench with other than one run folder fails} -body {
     file mkdir [file join $scratch out spec loop_0 a] [file join $scratch out spec loop_0 b]
     list [catch {run_folder [file join $scratch out] loop_0} message] $message
