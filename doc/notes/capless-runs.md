@@ -67,6 +67,6 @@ CAPLESS low with 100 pF regulates in the operating point at every load (VOUT 1.1
 | 14 mA | -84.5 | 59,377 |
 | 20 mA | -82.1 | 66,764 |
 
-Its wake-up had not finished after 30 minutes, the time-out of signoff, and gave no figures. With these margins the output is expected to oscillate once the loop takes over, which makes the run crawl. The run now records a time-out as such, and fails the target, because a run that did not finish is not a result.
+Its 160 us wake-up had not finished after 30 minutes, the time-out of signoff, and gave no figures. The run now records a time-out as such, and fails the target, because a run that did not finish is not a result. The same wake-up run by hand for 40 us (`signoff sim build/capless/wrong_strap.toml wake --at capless=0 --at cout=100p --at rload=1.2k --at ten=2.25u --at clock=1 --at tstop=40u --corner tt`, 473 s) shows why: VOUT rings at about 10.1 MHz between 1.130 and 1.778 V from 20 us to the end of the run and never settles, with a peak VIN current of 16.59 mA. A CAPLESS pin left low with only on-chip decoupling therefore gives an oscillating output.
 
 All figures in this note are from the schematic with the extracted pass array, on the first cut of hazwake_comp.
