@@ -109,8 +109,28 @@ proc signoff_sim {config out arguments} {
     }
 }
 
-# The wake bench's figures, with the highest VOUT after EN from its own
-# waveform in either mode.
+# highest less lowest value over the last span of the run, the start
+# interpolated
+proc swing_at_end {times values span} {
+    measure::check_lengths $times $values
+    set t_from [expr {[lindex $times end] - $span}]
+    if {$t_from < [lindex $times 0]} {
+        error "swing_at_end: the run is shorter than $span s"
+    }
+    set low [measure::value_at $times $values $t_from]
+    set high $low
+    foreach t $times v $values {
+        if {$t > $t_from} {
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+        }
+    }
+    return [expr {$high - $low}]
+}
+
+# The wake bench's figures, with the highest VOUT after EN and the swing of
+# VOUT over the last 10 us from its own waveform in either mode, so that an
+# output that rings shows as such.
 proc wake_result {run} {
     set post [file join $run post.log]
     set figures [expr {[file isfile $post] ? [log_figures $post] : {}}]
@@ -124,6 +144,7 @@ proc wake_result {run} {
         error "no EN edge in [file join $run wake.dat]"
     }
     dict set figures vout_peak_v [format %.4f [capless::peak_after $times [dict get $table v(vout)] $t_en]]
+    dict set figures vout_swing_mv [format %.1f [expr {1e3 * [swing_at_end $times [dict get $table v(vout)] 10e-6]}]]
     dict set figures status {ok {}}
     if {[regexp {(?n)^Error} [read_file $post]]} {
         dict set figures status [failure [list $post]]
@@ -133,7 +154,7 @@ proc wake_result {run} {
 
 proc wake_line {figures} {
     set line {}
-    foreach name {t_wake_us ready_margin_us iin_peak_ma vout_peak_v} {
+    foreach name {t_wake_us ready_margin_us iin_peak_ma vout_peak_v vout_swing_mv} {
         if {[dict exists $figures $name]} {
             lappend line [dict get $figures $name]
         } else {
@@ -157,8 +178,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     --at rload=60 --at tstop=160u {*}[concat {*}[lmap p $wake_parameters {list --at $p}]]]
                 set figures [wake_result [run_folder $out wake]]
                 set text "Capless wake-up at 20 mA, tt, CAPLESS high, 100 pF through 1 Ohm (event view)\n\n"
-                append text "| EN to VOUT within 1% (us) | READY less VOUT within 1% (us) | peak VIN current (mA) | highest VOUT (V) |\n"
-                append text "|---|---|---|---|\n| [wake_line $figures] |\n"
+                append text "| EN to VOUT within 1% (us) | READY less VOUT within 1% (us) | peak VIN current (mA) | highest VOUT (V) | VOUT swing, last 10 us (mV) |\n"
+                append text "|---|---|---|---|---|\n| [wake_line $figures] |\n"
                 set margin failed
                 if {[dict exists $figures ready_margin_us]} {
                     set margin [dict get $figures ready_margin_us]
@@ -188,13 +209,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
                 set table "Wrong strap at tt, outside the operating conditions (schematic, event view)\n"
                 set crashes {}
-                foreach {name capless cout label} {
-                    strap_high_1u 1 1u "CAPLESS high with 1 uF, 10 mOhm, 1 nH"
-                    strap_low_100p 0 100p "CAPLESS low with 100 pF through 1 Ohm"
+                # The strap-low wake-up rings at about 10 MHz and crawls, so it runs
+                # 40 us, which it takes about 8 minutes for; at 160 us it timed out.
+                foreach {name capless cout tstop label} {
+                    strap_high_1u 1 1u 160u "CAPLESS high with 1 uF, 10 mOhm, 1 nH"
+                    strap_low_100p 0 100p 40u "CAPLESS low with 100 pF through 1 Ohm"
                 } {
                     set out [file join $folder $name]
                     signoff_sim $config $out [list {*}[lmap load $loads {string cat loop_ $load}] wake \
-                        --at capless=$capless --at cout=$cout --at rload=1.2k --at tstop=160u \
+                        --at capless=$capless --at cout=$cout --at rload=1.2k --at tstop=$tstop \
                         {*}[concat {*}[lmap p $wake_parameters {list --at $p}]]]
 
                     append table "\n## $label, outside the operating conditions\n\n"
@@ -222,8 +245,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     if {[lindex [dict get $figures status] 0] in {crash "timed out"}} {
                         lappend crashes "$name wake: [lindex [dict get $figures status] 1]"
                     }
-                    append table "\nWake-up at 1 mA, 160 us run: EN to VOUT within 1% (us) | READY less VOUT\
-                        within 1% (us) | peak VIN current (mA) | highest VOUT (V)\n\n[wake_line $figures]\n"
+                    append table "\nWake-up at 1 mA, $tstop run: EN to VOUT within 1% (us) | READY less VOUT\
+                        within 1% (us) | peak VIN current (mA) | highest VOUT (V) | VOUT swing, last 10 us (mV)\n\n[wake_line $figures]\n"
                 }
                 write_file [file join $folder wrong_strap.txt] $table
                 puts -nonewline $table

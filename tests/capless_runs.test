@@ -15,7 +15,8 @@ proc log {name} {
 }
 
 # a run folder of the wake bench with a rising EN at 2 us and a VOUT peak
-# of 1.25 V at 5 us, ahead of a larger one before EN
+# of 1.25 V at 5 us, ahead of a larger one before EN; VOUT falls from
+# 1.22 V at 9 us to 1.2 V at 20 us, so the last 10 us swing by 18.2 mV
 proc wake_run {name post} {
     set run [file join $::scratch $name]
     file mkdir $run
@@ -96,17 +97,17 @@ test wake-result {figures of a passed wake, with the highest VOUT after EN} -bod
     set run [wake_run passed "t_wake_us = 7.5\nready_margin_us = 3.25\niin_peak_ma = 28\n"]
     set figures [wake_result $run]
     list [wake_line $figures] [dict get $figures status]
-} -result {{7.5 | 3.25 | 28 | 1.2500} {ok {}}}
+} -result {{7.5 | 3.25 | 28 | 1.2500 | 18.2} {ok {}}}
 
 test wake-result-error {a post error after the figures is recorded beside them} -body {
     wake_line [wake_result [wake_run unsettled [string map {41.2 28} [read [open [log post_error]]]]]]
-} -result {failed | failed | 28 | 1.2500 | error: VOUT has not settled at the end of the run}
+} -result {failed | failed | 28 | 1.2500 | 18.2 | error: VOUT has not settled at the end of the run}
 
 test wake-result-stopped {a wake whose ngspice stopped has no figures} -body {
     set run [wake_run stopped ""]
     file copy [log timestep] [file join $run run.log]
     wake_line [wake_result $run]
-} -result {- | - | - | - | stopped: doAnalyses: TRAN:  Timestep too small; time = 4.21e-06, timestep = 1.25e-21: trouble with node "xdut.xcore.gate"}
+} -result {- | - | - | - | - | stopped: doAnalyses: TRAN:  Timestep too small; time = 4.21e-06, timestep = 1.25e-21: trouble with node "xdut.xcore.gate"}
 
 test wake-result-no-enable {a wake.dat without an EN edge fails} -body {
     set run [wake_run no_enable "t_wake_us = 7.5\nready_margin_us = 3.25\niin_peak_ma = 28\n"]
@@ -129,6 +130,25 @@ test timed-out {signoff's time-out line of the named bench, and of no other} -bo
 test timed-out-missing {a missing signoff log fails} -body {
     timed_out [file join $scratch none.log] wake
 } -returnCodes error -match glob -result {couldn't open *none.log*}
+
+test swing-at-end {highest less lowest over the last span, each order of two peaks} -body {
+    set times {0 1e-6 2e-6 3e-6 4e-6 5e-6}
+    list [format %.4f [swing_at_end $times {1.2 1.9 1.2 1.3 1.1 1.2} 3e-6]] \
+        [format %.4f [swing_at_end $times {1.2 1.9 1.2 1.1 1.3 1.2} 3e-6]] \
+        [format %.4f [swing_at_end $times {1.2 1.2 1.2 1.2 1.2 1.2} 3e-6]]
+} -result {0.2000 0.2000 0.0000}
+
+test swing-at-end-start {the start of the span is interpolated, a point before it is left out} -body {
+    format %.4f [swing_at_end {0 1e-6 2e-6 3e-6} {1.0 2.0 1.2 1.2} 1.5e-6]
+} -result 0.4000
+
+test swing-at-end-short {a run shorter than the span fails} -body {
+    swing_at_end {0 1e-6} {1.2 1.2} 10e-6
+} -returnCodes error -result {swing_at_end: the run is shorter than 10e-6 s}
+
+test swing-at-end-garbled {waveforms of unequal length fail} -body {
+    swing_at_end {0 1e-6 2e-6} {1.2 1.2} 1e-6
+} -returnCodes error -result {waveforms of unequal length (3 and 2)}
 
 test run-folder {a bench with other than one run folder fails} -body {
     file mkdir [file join $scratch out spec loop_0 a] [file join $scratch out spec loop_0 b]
