@@ -73,6 +73,7 @@ The node in the message is not the place where the run goes wrong. ngspice names
 |---|---|---|---|
 | as in make wake-transistor | none | 15.50 us (clock edge) | vin |
 | sequencer's nets numbered last | none | 7.5006 us (clock edge) | vin |
+| as in make wake-transistor, step at most 1 ns | none | 7.0006 us (clock edge) | vin |
 | as in make wake-transistor | maxord=2 reltol=1e-3 | 2.26 us | vdd |
 | a 0 V source in series with every block's VIN, VDD and VDD_SEQ pin | maxord=2 reltol=1e-3 | 2.26388 us | vin |
 | as above with 0.1 Ohm in each pin, and VIN and VDD straight from their sources | maxord=2 reltol=1e-3 | 2.26417 us | ibias |
@@ -82,7 +83,7 @@ The node in the message is not the place where the run goes wrong. ngspice names
 | sequencer's nets numbered last | maxord=2 reltol=1e-3 rshunt=1e8 | 2.26838 us | vin |
 | sequencer's nets numbered last, event view in place of the transistors | maxord=2 reltol=1e-3 | ran through 10 us | |
 
-Only the numbering changes the named node, and with the sequencer first or last the run names the first node that can fail at all: node 1, or the first bench node not held by an ideal source. The VIN and VDD rails (0.1 Ohm to their sources, so a wrong iterate of a few mA already fails them), the 1 uA bias input and the sequencer's nets all fail in the same iteration. The Newton iterate is wrong everywhere at once, which is what a nearly singular solve gives, and no single device's node stands out. Stricter pivoting (pivrel 0.1) and a conductance of 10 nS from every node to ground (rshunt 1e8) leave the stop within 5 ns of where it was, so neither a poor pivot nor a floating node is the cause.
+Only the numbering changes the named node, and with the sequencer first or last the run names the first node that can fail at all: node 1, or the first bench node not held by an ideal source. The VIN and VDD rails (0.1 Ohm to their sources, so a wrong iterate of a few mA already fails them), the 1 uA bias input and the sequencer's nets all fail in the same iteration. The Newton iterate is wrong everywhere at once, which is what a nearly singular solve gives, and no single device's node stands out. Stricter pivoting (pivrel 0.1) and a conductance of 10 nS from every node to ground (rshunt 1e8) leave the stop within 5 ns of where it was, so neither a poor pivot nor a floating node is the cause. A step of at most 1 ns brings the stop earlier, so the run does not fail because a long step jumps past an edge.
 
 The 2.26 us stop is not at a clock edge. EN rose at 2.25 us, and the header is charging VDD_SEQ at 0.26 mA. In the last accepted point VDD_SEQ is at 0.31 V (0.18 V 5 ns before), en_seq is still low, the VIN current is 4.7 uA, all of it in the EN shifter, and every other block draws under 3 nA from VIN. The sequencer's cells are powering up through their threshold region. The stop needs the kit cells at transistor level, because the same deck with the event view runs through. This fits the toggle-flop runs above: the failing devices are the kit's standard cells under PSP, at a clock edge or while their supply crosses the threshold, and not a node of the macro's own blocks.
 
