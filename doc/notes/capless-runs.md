@@ -35,7 +35,7 @@ These four benches gave the same figures with CAPLESS low, so a strap that never
 
 ## Wrong strap
 
-`make wrong-strap` runs the loop at the nine loads and a 1 mA wake-up for 160 us, with CAPLESS high on 1 uF (10 mOhm, 1 nH) and with CAPLESS low on 100 pF through 1 Ohm. Both are outside the operating conditions, and the results go to build/capless/wrong_strap.txt.
+`make wrong-strap` runs the loop at the nine loads and a 1 mA wake-up, with CAPLESS high on 1 uF (10 mOhm, 1 nH) and with CAPLESS low on 100 pF through 1 Ohm. Both are outside the operating conditions, and the results go to build/capless/wrong_strap.txt.
 
 CAPLESS high with 1 uF regulates and is stable at every load, with less margin at light load:
 
@@ -67,6 +67,8 @@ CAPLESS low with 100 pF regulates in the operating point at every load (VOUT 1.1
 | 14 mA | -84.5 | 59,377 |
 | 20 mA | -82.1 | 66,764 |
 
-Its 160 us wake-up had not finished after 30 minutes, the time-out of signoff, and gave no figures. The run now records a time-out as such, and fails the target, because a run that did not finish is not a result. The same wake-up run by hand for 40 us (`signoff sim build/capless/wrong_strap.toml wake --at capless=0 --at cout=100p --at rload=1.2k --at ten=2.25u --at clock=1 --at tstop=40u --corner tt`, 473 s) shows why: VOUT rings at about 10.1 MHz between 1.130 and 1.778 V from 20 us to the end of the run and never settles, with a peak VIN current of 16.59 mA. A CAPLESS pin left low with only on-chip decoupling therefore gives an oscillating output.
+A 160 us wake-up of this case had not finished after 30 minutes, the time-out of signoff, and gave no figures, so the target runs it for 40 us (about 8 minutes). VOUT rings at about 10.1 MHz between 1.130 and 1.778 V from 20 us to the end of the run and never enters its 1% band for good, so the wake-up time and READY margin read failed. The peak VIN current is 16.59 mA, and VOUT swings by 632.2 mV over the last 10 us. A CAPLESS pin left low with only on-chip decoupling therefore gives an oscillating output. A run that signoff times out is written in the table as timed out and fails the target, because a run that did not finish is not a result.
+
+Every capless wake-up of these targets reports the swing of VOUT over its last 10 us: 0.0 mV for CAPLESS high with 1 uF and for the 20 mA wake-up.
 
 All figures in this note are from the schematic with the extracted pass array, on the first cut of hazwake_comp.
