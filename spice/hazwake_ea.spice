@@ -1,6 +1,6 @@
 * hazwake_ea: error amplifier with its adaptive tail
 
-.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB COMP CL_HV
+.subckt hazwake_ea VIN GND VREF FB EAO VBP VBN GATE SAB_GATE SAB_IN EN_HVB COMP CL_HV CL_HVB
 
 * base tail, 16 pmos units, 8 uA
 * In the capless mode seven units are switched out. The miller loop's crossover
@@ -22,7 +22,11 @@ xload_o EAO COMP GND GND sg13_hv_nmos w=40u l=2u ng=4 $ matched to xload_d
 * series rc at EAO: the mid-band gain is lower than the dc gain, so the eao
 * pole stays well above crossover at 20 mA while load regulation keeps the dc gain
 xrc EAO rc_c GND rppd w=0.5u l=240u b=7 $ eight segments folded in one device, 1 Mohm
-xcc rc_c GND cap_cmim w=73u l=73u $ about 8 pF, zero near 20 kHz
+xcc rc_c rc_s cap_cmim w=45u l=45u $ about 3 pF, with xcc_cl 8 pF and a zero near 20 kHz
+* The capless mode keeps only xcc_cl. With all 8 pF the doublet's slow tail
+* holds the capless wake-up out of its 1% band until 10.6 us at ss_cold.
+xcc_sw rc_s CL_HVB GND GND sg13_hv_nmos w=4u l=0.45u ng=1 $ on in the 1 uF mode, a few kohm against 1 Mohm
+xcc_cl rc_c GND cap_cmim w=58u l=58u $ about 5 pF alone in the capless mode, zero near 32 kHz
 
 * adaptive path: low-passed sense gate, mirror, clamp, into the tail
 xrlp GATE SAB_GATE GND rppd w=0.5u l=192u b=7 $ eight segments folded in one device, 800 kohm

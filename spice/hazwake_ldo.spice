@@ -32,7 +32,7 @@ xls_cl capless_ls VDD VIN GND cl_hv cl_hvb hazwake_ls
 
 * bias and regulation loop
 xbias IBIAS VIN GND en_hv en_hvb vbp hazwake_bias
-xea VIN GND VREF fb eao vbp IBIAS gate sab_gate SAB_EA en_hvb comp cl_hv hazwake_ea
+xea VIN GND VREF fb eao vbp IBIAS gate sab_gate SAB_EA en_hvb comp cl_hv cl_hvb hazwake_ea
 xdrv VIN gate eao v_cs en_hv GND hazwake_drv
 xpass VIN gate sab_gate VOUT vcas SAB_DRV SLIM_DRV hazwake_pass
 xilim VIN GND SLIM_IN v_cs vbp IBIAS lim_hvb en_hvb vcas hazwake_ilim
@@ -43,7 +43,7 @@ xcomp gate VOUT comp cl_hv cl_hvb en_hvb VIN GND hazwake_comp
 
 * output good, discharge and wake bleed
 xpgood pg VREF vbp VIN VDD GND en_hv en_hvb pgood_lv hazwake_pgood
-xdis VOUT en_hv en_hvb lim_hvb GND hazwake_dis
+xdis VOUT en_hv en_hvb lim_hvb cl_hvb GND hazwake_dis
 
 cw_vout VOUT GND 1p $ pin and output bus
 .ends

@@ -17,7 +17,7 @@ cw_en_hvb en_hvb 0 20f
 cw_lim_hvb lim_hvb 0 20f
 
 * output with the off-chip capacitor
-xdut vout_pin en_hv en_hvb lim_hvb 0 hazwake_dis
+xdut vout_pin en_hv en_hvb lim_hvb vin 0 hazwake_dis
 vsense vout vout_pin 0
 cout vout_esr 0 1u
 resr vout_esr vout_esl 10m

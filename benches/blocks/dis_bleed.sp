@@ -22,7 +22,7 @@ cw_lim_hvb lim_hvb 0 20f
 vhold hold_src 0 1.2
 rhold hold_src vout 0.1
 vsense vout vout_pin 0
-xdut vout_pin en_hv en_hvb lim_hvb 0 hazwake_dis
+xdut vout_pin en_hv en_hvb lim_hvb vin 0 hazwake_dis
 
 * powered-down copy, VOUT at 0 V, controls as the disabled shifters leave them
 vout_off off_src 0 0
@@ -31,7 +31,7 @@ ven_off en_off 0 0
 vlim_off lim_off 0 {vdd}
 ven_offb en_offb_src 0 {vdd}
 ren_offb en_offb_src en_offb 1k
-xoff out_off en_off en_offb lim_off 0 hazwake_dis
+xoff out_off en_off en_offb lim_off vin 0 hazwake_dis
 
 .ic v(en_hv)={vdd} v(en_hvb)=0 v(lim_hv)=0 v(lim_hvb)={vdd}
 

@@ -10,4 +10,6 @@ With no load (rload=1e9) the step is the whole load. VOUT rises from 1.199 V to 
 
 ## Fix
 
-Open. The sequencer's count is set by the architecture, so the fix is on the analog side, for example a bleed that is off in the capless mode or one that is removed slowly enough for the capless loop to follow.
+hazwake_dis now has a third switch in the bleed path, gated by cl_hvb, so the capless mode has no bleed and its release changes no load. The switch is twice the width of the other two, which keeps the 1 uF bleed near its current. In the capless wake bench at tt (`signoff sim signoff/hazwake_ldo.toml wake --corner tt --at capless=1 --at cout=100p --at rload=1.2k,1e9 --at ten=2.25u --at clock=1`, schematic, sequencer event view, 40 us) VOUT is in its band 6.13 us after EN at 1.2 kOhm and 4.04 us at no load, with peaks of 1.2002 V and 1.2113 V, and READY comes 18.25 us after EN in both.
+
+The 1.42 V at no load shows why the step stayed. At no load the pass carries only the divider's 9 uA, so the driver diode that sets GATE runs at about 50 nA. Cm ties GATE to VOUT, so VOUT can fall only as fast as that diode recharges Cm, with a time constant of tens of microseconds, and the amplifier, with EAO at the rail, has no way to pull GATE up faster. The capless mode therefore must not see a sudden drop of its load current from the macro itself.
