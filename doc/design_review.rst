@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), and the review of the second revision, after the first landing, raised D1 to D5 from its measurements and E1 to E5 from a reviewer. The status of each is that of the sign-off run named in the README, at the three corners, unless it says otherwise.
+The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), and the review of the second revision, after the first landing, raised D1 to D5 from its measurements and E1 to E5 from a reviewer. The third revision added the capacitor-less option, and its review raised F1 to F5. The status of each is that of the sign-off run named in the README, at the three corners, unless it says otherwise.
 
 Findings on the first plan
 --------------------------
@@ -188,3 +188,47 @@ Findings after the first landing
      - The limit bench keeps the two levels and the limit-loop ac sweep; the wake into a short is the short bench with a row of its own.
      - bench wall times in the README's CI table
      - Met: a limit run takes a few seconds; see the README.
+
+Findings on the capacitor-less option
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - F1
+     - high
+     - A capacitor from VOUT into the amplifier's mirror alone closes a local loop (EAO, GATE, VOUT, the capacitor, the mirror) with a gain near 580 at 20 mA and three poles inside it. Its closed-loop poles lie in the right half plane, and the main break at VOUT does not open it, so the loop bench looks fine while the circuit oscillates.
+     - hazwake_comp: a Miller capacitor with a nulling resistor across the pass (Cm from GATE, Rm with its PMOS switch to VOUT), and a small capacitor through a resistor into the mirror's diode node (COMP).
+     - capless loop bench at nine loads with 50 and 200 pF (capless_phase_margin); capless_ringing, a 100 uA step with a 20 ns edge at each load, each peak under half the one before
+     - @F1@
+   * - F2
+     - high
+     - With no load the gate node's conductance is the driver diode's at a two-hundredth of the pass current, a pole near 0.17 MHz under any useful crossover. A minimum load to raise it costs 150 to 270 uA.
+     - With Cm across the pass the gate node is the dominant pole, so its light-load conductance moves only that pole, and no minimum load is needed.
+     - capless loop at 0 and 10 uA at every corner; capless_quiescent at tt
+     - @F2@
+   * - F3
+     - high
+     - With EN low and CAPLESS high the strap shifter's input stays high, and its bias device draws about 1 uA at ff_hot against the 200 nA power-down row.
+     - The strap shifter is fed with CAPLESS AND EN from an always-on gate in hazwake_psw.
+     - powerdown bench at ff_hot with CAPLESS high (capless_powerdown_current), VIN and VDD shares; capless_output_discharged at every corner
+     - @F3@
+   * - F4
+     - medium
+     - A 100 mV undershoot of the capless step from VOUT at its 3 sigma low end reaches 1.076 V, under the output-good comparator's falling threshold, so READY falls for about ten clocks.
+     - capless_undershoot at most 65 mV, and a row that READY stays high through the capless step.
+     - capless step at every corner (capless_undershoot, capless_overshoot, capless_ready_held)
+     - @F4@
+   * - F5
+     - medium
+     - The capless additions cost about 2,000 CPU-seconds, so CI would exceed its 30 minutes.
+     - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
+     - clean-clone CI run with its timing table in the CI timing note
+     - @F5@

@@ -54,13 +54,15 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 
 ## Known problems
 
-- The wake bench with the sequencer's kit cells at transistor level stops with "timestep too small" at a clock edge (15.5 us at tt with the sign-off options). The event view in the sign-off benches avoids it, but the event view's wake-up has not been checked against the transistor view's, which is in the pending list.
+- The wake bench with the sequencer's kit cells at transistor level stops with "timestep too small" at a clock edge (15.5 us at tt with the sign-off options). Every rail and the sequencer's nets fail together, and the same deck with the event view runs through (doc/notes/seq-timestep.md). The event view in the sign-off benches avoids it, but the event view's wake-up has not been checked against the transistor view's, which is in the pending list.
 - The event view runs one analysis in a process, so the limit and loop benches are command benches (scripts/run_cases.tcl) that run one ngspice for each case. It also sets maxord=2 for every deck that includes it, because ngspice 45 writes past a heap block with maxord=1 and an XSPICE bridge.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout at 20 mA is 142.2 mV against 250 mV, because the driver pulls GATE to about 26 mV at the dropout point, not 0.3 V as the budget assumed.
 - EAO sits at about 0.2 V at ff_hot with no load, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees and VOUT stays within the rows.
 - The model's wake-up agrees with the transistors' within 1.3 % at tt and ss_cold but only within 7.3 % at ff_hot. There the transistors' output overshoots its 1 % band by about 3 mV after the ramp and comes back more slowly than the model's (doc/notes/model-handover.md).
 - The model's pgood threshold and hysteresis, the VIN at which its bias starts, its discharge resistance and its quiescent current are design values, not block runs, and the logic bench runs the model at its typical figures only.
-- The OpenROAD flow synthesises the RTL with its own script, so the routed netlist is not the gate netlist that the event view simulates. The flow's `make lvs` fails as installed and is not run, and the flow's GDS gets no KLayout DRC or LVS.
+- The flow's `make lvs` fails as installed and is not run, and the flow's GDS gets no KLayout DRC or LVS. The flow places and routes the project's own synthesised netlist, and both views of the sequencer are written from its routed netlist.
+- In the capless mode a 100 uA load step at light load rings (capless_ringing), and the step from 20 mA back to 1 mA overshoots by more than 100 mV (capless_overshoot). Both are in the pending list, with the cause in doc/notes/capless-ringing.md.
+- In the capless mode with no load, VOUT can fall only as fast as the driver diode recharges Cm, with a time constant of tens of microseconds, because the pass cannot sink current. The capless wake-up at ff_hot with no load overshoots to 1.234 V and settles slowly, and at ss_cold with no load it takes 10.4 us (doc/notes/capless-wake-tail.md). The capless rows are set at 1 mA.
 
 ## Pins
 

@@ -39,6 +39,32 @@ The three sign-off corners move process, VIN, VDD and temperature together: tt (
 
 EN switches on the sequencer's supply and the VIN-domain bias. About 2.3 us later the pass array conducts at the inrush level of the current limit (35 mA at tt, with VOUT at 0.6 V), less a 1 mA bleed that is on only at that level, so VOUT rises at about 33 V/ms. Once VOUT reaches its target the error amplifier takes over from the limit and VOUT settles into its 1 % band. The sequencer releases the limit to its normal level (51 mA at tt) on the 74th clock after EN, and only once the output-good comparator (VOUT above 1.08 V) has been high for two clocks, so a wake-up with a late VIN stays at the inrush level. READY rises one clock after release once pgood has been high for 40 clocks in a row, and falls on the same clock edge as the synchronised pgood.
 
+## Capacitor-less mode
+
+With CAPLESS high the output carries only the on-chip decoupling of the load (50 to 200 pF through about 1 Ohm of grid), and hazwake_comp moves the dominant pole to the pass gate. A Miller capacitor Cm of 50 pF runs from GATE through Rm (an rppd resistor and a transmission-gate switch, 357 to 457 Ohm over the corners) to VOUT, and 3 pF through about 1.7 kOhm feed VOUT into the diode node of the error amplifier's mirror. In the capless mode the amplifier's tail is cut from 8 to 4.5 uA, its adaptive share is off, its EAO network keeps 5 of its 8 pF, and the wake bleed is off. With CAPLESS low Cm is shorted, the 3 pF are grounded and every block is as in the 1 uF mode. CAPLESS passes into the VIN domain through a level shifter fed with CAPLESS AND EN, so its strap draws nothing while EN is low, and into the sequencer only while its supply is up. The sequencer then releases after 16 clocks and raises READY after 8 clocks of pgood instead of 72 and 40.
+
+At EN the gate is released with node m already at ground, so Cm holds the off state and the wake-up has no charge step. VOUT rises at about the driver current over Cm, the inrush limit does not act, and READY comes about 18.25 us after EN.
+
+| Capless figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+@CAPLESS_TABLE@
+
+@CAPLESS_SOURCE@
+
+![capless wake-up at the three corners](plots/capless_wake_corners.png)
+
+@CAPLESS_WAKE_CAPTION@
+
+![capless loop gain and phase at tt, 200 pF](plots/capless_loop_tt.png)
+
+@CAPLESS_LOOP_CAPTION@
+
+### Wrong strap
+
+A strap that does not match the output network is outside the operating conditions. `make wrong-strap` runs both cases at tt, outside CI.
+
+@WRONG_STRAP@
+
 ## Results
 
 Every row of the specification and every row of the project's own is listed below at each corner where it runs, with its limit. Where a row takes several values at a corner (several loads, EN edges or mismatch samples), the range is given. Rows with samples are judged on mean less and plus 3 sigma of fixed-seed mismatch samples, and the table gives that range.
