@@ -21,6 +21,8 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv dev
                                                          ^ FB                          VOUT --+-- 1 uF, 10 mOhm
                                                          +-- hazwake_div <-----------------+
                                                              hazwake_dis (EN low, and 1 mA bleed at the inrush level)
+ CAPLESS --> hazwake_psw (CAPLESS AND EN) --> hazwake_ls --> cl_hv, cl_hvb --> hazwake_comp (Cm, Rm across the pass;
+             hazwake_psw (while en_seq) --> hazwake_seq counts 16/8     Cc into COMP), hazwake_ea, hazwake_dis
 ```
 
 ## Results
