@@ -143,6 +143,6 @@ The attempt does not work either. The margin stays above 45 deg (49.3 deg worst,
 
 Neither attempt is kept, so the circuit and its figures are those of the sections Figures and Cause above, and capless_ringing and capless_overshoot stay in the pending list.
 
-The overshoot on the step from 20 mA to 1 mA does not behave like the light-load ringing. A lower mid-band gain reduces the ringing and raises the overshoot, so the overshoot is taken to be set by how fast the loop turns the pass off during the ramp. There GATE rises only with the current of the driver's diode load, and that current falls with the pass current. The step bench saves no internal node, so this is not yet shown on GATE.
+The overshoot on the step from 20 mA to 1 mA does not behave like the light-load ringing, since a lower mid-band gain reduces the ringing and raises the overshoot. A copy of the step bench's deck at tt that also saves GATE and EAO (schematic, circuit as committed, 114.5 mV) shows where it comes from. During the ramp GATE rises from 0.746 V to 0.999 V by 120.8 us while VOUT rises only 15 mV and EAO falls from 0.72 V to 0.54 V. In the last 0.2 us of the ramp the load falls below a few milliamperes, where the pass needs most of its gate swing, and GATE still lies 140 mV under the 1.140 V that carries 1 mA. VOUT then rises 94 mV by the end of the ramp, and only after that does EAO reach the rail (0.016 V at 121.0 us). GATE rises at about 0.3 to 0.7 V/us, pulled up by the driver's diode load, whose current falls with the pass current, so the pass turns off too late at the end of the ramp.
 
 A remedy for both rows would need a pull-up of GATE that is faster but does not cycle, or a driver that stays out of weak inversion at light load. Neither has been tried.
