@@ -53,11 +53,11 @@ At EN the gate is released with node m already at ground, so Cm holds the off st
 
 ![capless wake-up at the three corners](plots/capless_wake_corners.png)
 
-@CAPLESS_WAKE_CAPTION@
+Capless wake-up at tt, ss_cold and ff_hot with a 1 mA load on 100 pF: VOUT, VIN current and READY from EN rising (`make plot-capless_wake`, which runs `signoff sim signoff/hazwake_ldo.toml wake --corner C` with capless 1, cout 100p, rload 1.2k, ten 2.25u and clock 1; schematic, extracted pass array, event view of the sequencer). VOUT is within 1 % after 5.76, 7.82 and 4.55 us, peaks at 1.2003, 1.1999 and 1.2035 V, and READY rises 18.25 us after EN. As the driver starts, GATE falls and Cm pulls VOUT briefly to about -0.15 V before the pass conducts. The short VIN current step at 17.25 us is the release, which changes no load in this mode.
 
 ![capless loop gain and phase at tt, 200 pF](plots/capless_loop_tt.png)
 
-@CAPLESS_LOOP_CAPTION@
+Capless loop gain and phase at 0, 1 and 20 mA at tt with 200 pF, broken at VOUT (`make plot-capless_loop`, which runs `signoff sim signoff/hazwake_ldo.toml loop --corner tt` with capless 1 and cout 200p; schematic, extracted pass array). The crossover moves from 49 kHz at no load to 2.8 MHz at 1 mA and 2.4 MHz at 20 mA, with phase margins of 54.3, 83.7 and 132.4 degrees. At 20 mA the gain comes back to about -3 dB between 4 and 10 MHz, a second near-crossing that the margin at the first crossing does not show. It is the ring near 1.5 MHz that the ringing bench reads from 1 mA up.
 
 ### Wrong strap
 
