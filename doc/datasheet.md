@@ -57,7 +57,7 @@ Capless wake-up at tt, ss_cold and ff_hot with a 1 mA load on 100 pF: VOUT, VIN 
 
 ![capless loop gain and phase at tt, 200 pF](plots/capless_loop_tt.png)
 
-Capless loop gain and phase at 0, 1 and 20 mA at tt with 200 pF, broken at VOUT (`make plot-capless_loop`, which runs `signoff sim signoff/hazwake_ldo.toml loop --corner tt` with capless 1 and cout 200p; schematic, extracted pass array). The crossover moves from 49 kHz at no load to 2.8 MHz at 1 mA and 2.4 MHz at 20 mA, with phase margins of 54.3, 83.7 and 132.4 degrees. At 20 mA the gain comes back to about -3 dB between 4 and 10 MHz, a second near-crossing that the margin at the first crossing does not show. It is the ring near 1.5 MHz that the ringing bench reads from 1 mA up.
+Capless loop gain and phase at 0, 1 and 20 mA at tt with 200 pF, broken at VOUT (`make plot-capless_loop`, which runs `signoff sim signoff/hazwake_ldo.toml loop --corner tt` with capless 1 and cout 200p; schematic, extracted pass array). The crossover moves from 49 kHz at no load to 2.8 MHz at 1 mA and 2.4 MHz at 20 mA, with phase margins of 54.3, 83.7 and 132.4 degrees. At 20 mA the gain comes back to about -3 dB between 4 and 10 MHz, so the gain margin there is small, which the phase margin at the first crossing does not show.
 
 ### Wrong strap
 
