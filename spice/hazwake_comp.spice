@@ -1,6 +1,6 @@
 * hazwake_comp: compensation of the capless mode, switched out for the 1 uF
 
-.subckt hazwake_comp GATE VOUT COMP CL_HV CL_HVB EN_HVB VIN GND
+.subckt hazwake_comp GATE VOUT COMP V_CS CL_HV CL_HVB EN_HVB VIN GND
 
 * miller capacitor across the pass, four plates
 xcm1 GATE m cap_cmim w=91u l=91u $ 12.4 pF a plate, 50 pF in all makes the gate node dominant
@@ -30,6 +30,12 @@ xcc VOUT cc_b cap_cmim w=45u l=45u $ 3 pF
 xrc cc_b cc_r GND rppd w=0.5u l=3u $ about 1.7 kohm
 xswc cc_r CL_HV COMP GND sg13_hv_nmos w=20u l=0.45u ng=4 $ on with CL_HV at VIN, a few hundred ohm at VIN 1.6 V
 xgnd cc_b CL_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ grounds Cc in the 1 uF mode
+
+* limit loop in the capless mode
+* Cm to VOUT puts a pole near 4 MHz on GATE, inside the limit loop, so the
+* loop capacitor on V_CS is doubled in this mode.
+xccl V_CS ccl cap_cmim w=36u l=36u $ about 2 pF, as the limit's own
+xswl ccl CL_HV GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ on with CL_HV at VIN
 
 cw_m m GND 20f
 cw_rm_s rm_s GND 10f

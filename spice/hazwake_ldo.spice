@@ -39,7 +39,7 @@ xilim VIN GND SLIM_IN v_cs vbp IBIAS lim_hvb en_hvb vcas hazwake_ilim
 xdiv DIVTOP pg fb GND hazwake_div
 
 * capless compensation, switched out while cl_hv is low
-xcomp gate VOUT comp cl_hv cl_hvb en_hvb VIN GND hazwake_comp
+xcomp gate VOUT comp v_cs cl_hv cl_hvb en_hvb VIN GND hazwake_comp
 
 * output good, discharge and wake bleed
 xpgood pg VREF vbp VIN VDD GND en_hv en_hvb pgood_lv hazwake_pgood

@@ -9,7 +9,7 @@ vcomp comp 0 0.4
 vcl cl_hv 0 {vdd}
 vclb cl_hvb 0 0
 venb en_hvb 0 0
-xdut gate vout comp cl_hv cl_hvb en_hvb vin 0 hazwake_comp
+xdut gate vout comp 0 cl_hv cl_hvb en_hvb vin 0 hazwake_comp
 
 * test current into node m, which Cm keeps apart from GATE at DC
 itest 0 xdut.m 0
