@@ -29,4 +29,6 @@ The 300 us wake with VIN late is the longest single run. The transistor-view ben
 
 ## Faster power-down and isolation runs
 
-The power-down bench now caps its step at 1 us over its 1 ms transient (it was 100 ns), and the isolation bench runs second-order gear. In single runs on an otherwise idle machine the power-down case at tt took 29 s of CPU time instead of 195 s with the same figures (3.0449 nA at tt, 59.577 nA at ff_hot with the CAPLESS gates), and the isolation case at ff_hot 55 s instead of 208 s with the same peaks. The planted fault psw_ready_on_en is still caught (READY at 101.21% of VDD at ss_cold). Second-order gear for every deck was also tried and not kept: it gained nothing on the power-down run and slowed the VIN-late wake-up to 424 s of CPU time.
+The power-down bench now caps its step at 1 us over its 1 ms transient (it was 100 ns). The isolation bench ran second-order gear for a while. In single runs on an otherwise idle machine the power-down case at tt took 29 s of CPU time instead of 195 s with the same figures (3.0449 nA at tt, 59.577 nA at ff_hot with the CAPLESS gates), and the isolation case at ff_hot 55 s instead of 208 s with the same peaks. The planted fault psw_ready_on_en is still caught (READY at 101.21% of VDD at ss_cold). Second-order gear for every deck was also tried and not kept: it gained nothing on the power-down run and slowed the VIN-late wake-up to 424 s of CPU time.
+
+Second-order gear on the isolation bench was dropped again. After the capless switches were added to the core, the isolation case at tt stopped with "timestep too small" at 1.114 us (node vin) with maxord 2, with or without a 5 ns step ceiling and with a weaker Cm tie, and ran through without it (READY at 0.0011% of VDD, 197 s on a busy machine).
