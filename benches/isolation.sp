@@ -24,10 +24,6 @@ cready ready 0 20f
 .ic v(xdut.xcore.xseq.xrelease.net5)={vlogic} v(xdut.xcore.xseq.xrelease.net2)=0
 .ic v(xdut.xcore.xseq.xready.net5)={vlogic} v(xdut.xcore.xseq.xready.net2)=0
 
-* Second-order gear for this run only: the sequencer's supply ramp takes a
-* quarter of the first order's time, with the same peaks.
-.option maxord=2
-
 .control
 save v(vin_s) v(vdd_s) v(ready) v(xdut.xcore.lim_hv) v(xdut.xcore.rel_core) v(xdut.xcore.rdy_core)
 tran 10n 5u
