@@ -43,7 +43,7 @@ EN switches on the sequencer's supply and the VIN-domain bias. About 2.3 us late
 
 With CAPLESS high the output carries only the on-chip decoupling of the load (50 to 200 pF through about 1 Ohm of grid), and hazwake_comp moves the dominant pole to the pass gate. A Miller capacitor Cm of 50 pF runs from GATE through Rm (an rppd resistor and a transmission-gate switch, 357 to 457 Ohm over the corners) to VOUT, and 3 pF through about 1.7 kOhm feed VOUT into the diode node of the error amplifier's mirror. In the capless mode the amplifier's tail is cut from 8 to 4.5 uA, its adaptive share is off, its EAO network keeps 5 of its 8 pF, and the wake bleed is off. With CAPLESS low Cm is shorted, the 3 pF are grounded and every block is as in the 1 uF mode. CAPLESS passes into the VIN domain through a level shifter fed with CAPLESS AND EN, so its strap draws nothing while EN is low, and into the sequencer only while its supply is up. The sequencer then releases after 16 clocks and raises READY after 8 clocks of pgood instead of 72 and 40.
 
-At EN the gate is released with node m already at ground, so Cm holds the off state and the wake-up has no charge step. VOUT rises at about the driver current over Cm, the inrush limit does not act, and READY comes about 18.25 us after EN.
+At EN the gate is released with node m already at ground, so Cm holds the off state and the wake-up has no charge step. VOUT rises at about the driver current over Cm, the inrush limit does not act, and READY comes about 18.25 us after EN. `make capless-wake-20ma` (commit 77acbec, tt) runs the same wake-up at 20 mA: VOUT is within 1 % after 7.25 us, READY follows 11.0 us later, the peak VIN current is 20.26 mA and the highest VOUT 1.198 V.
 
 | Capless figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -53,17 +53,33 @@ At EN the gate is released with node m already at ground, so Cm holds the off st
 
 ![capless wake-up at the three corners](plots/capless_wake_corners.png)
 
-Capless wake-up at tt, ss_cold and ff_hot with a 1 mA load on 100 pF: VOUT, VIN current and READY from EN rising (`make plot-capless_wake`, which runs `signoff sim signoff/hazwake_ldo.toml wake --corner C` with capless 1, cout 100p, rload 1.2k, ten 2.25u and clock 1; schematic, extracted pass array, event view of the sequencer). VOUT is within 1 % after 5.76, 7.82 and 4.55 us, peaks at 1.2003, 1.1999 and 1.2035 V, and READY rises 18.25 us after EN. As the driver starts, GATE falls and Cm pulls VOUT briefly to about -0.15 V before the pass conducts. The short VIN current step at 17.25 us is the release, which changes no load in this mode.
+Capless wake-up at tt, ss_cold and ff_hot with a 1 mA load on 100 pF: VOUT, VIN current and READY from EN rising (`make plot-capless_wake` at commit da10f3d, before the second V_CS capacitor, which runs `signoff sim signoff/hazwake_ldo.toml wake --corner C` with capless 1, cout 100p, rload 1.2k, ten 2.25u and clock 1; schematic, extracted pass array, event view of the sequencer). VOUT is within 1 % after 5.76, 7.82 and 4.55 us, peaks at 1.2003, 1.1999 and 1.2035 V, and READY rises 18.25 us after EN. As the driver starts, GATE falls and Cm pulls VOUT briefly to about -0.15 V before the pass conducts. The short VIN current step at 17.25 us is the release, which changes no load in this mode.
 
 ![capless loop gain and phase at tt, 200 pF](plots/capless_loop_tt.png)
 
-Capless loop gain and phase at 0, 1 and 20 mA at tt with 200 pF, broken at VOUT (`make plot-capless_loop`, which runs `signoff sim signoff/hazwake_ldo.toml loop --corner tt` with capless 1 and cout 200p; schematic, extracted pass array). The crossover moves from 49 kHz at no load to 2.8 MHz at 1 mA and 2.4 MHz at 20 mA, with phase margins of 54.3, 83.7 and 132.4 degrees. At 20 mA the gain comes back to about -3 dB between 4 and 10 MHz, so the gain margin there is small, which the phase margin at the first crossing does not show.
+Capless loop gain and phase at 0, 1 and 20 mA at tt with 200 pF, broken at VOUT (`make plot-capless_loop` at commit da10f3d, which runs `signoff sim signoff/hazwake_ldo.toml loop --corner tt` with capless 1 and cout 200p; schematic, extracted pass array). The crossover moves from 49 kHz at no load to 2.8 MHz at 1 mA and 2.4 MHz at 20 mA, with phase margins of 54.3, 83.7 and 132.4 degrees. At 20 mA the gain comes back to about -3 dB between 4 and 10 MHz, so the gain margin there is small, which the phase margin at the first crossing does not show.
 
 ### Wrong strap
 
 A strap that does not match the output network is outside the operating conditions. `make wrong-strap` runs both cases at tt, outside CI.
 
-@WRONG_STRAP@
+The figures below come from `make wrong-strap` at commit 77acbec (tt, schematic with the extracted pass array, event view of the sequencer), which runs the loop bench at the nine loads and the wake bench at 1 mA with each wrong strap. That commit lacks only the second V_CS capacitor of the capless mode, which acts in the limit loop.
+
+| Load | CAPLESS high, 1 uF: margin (deg) | crossover (kHz) | CAPLESS low, 100 pF: margin (deg) | crossover (kHz) |
+|---|---|---|---|---|
+| 0 | 48.5 | 1.93 | -9.9 | 1065 |
+| 10 uA | 40.3 | 3.56 | -35.5 | 1890 |
+| 100 uA | 30.8 | 11.8 | -66.5 | 5870 |
+| 1 mA | 55.7 | 47.5 | -81.8 | 19350 |
+| 2 mA | 66.0 | 77.1 | -84.7 | 26662 |
+| 5 mA | 77.1 | 145.6 | -86.4 | 39668 |
+| 10 mA | 84.5 | 230.3 | -85.6 | 52196 |
+| 14 mA | 87.8 | 288.1 | -84.2 | 58907 |
+| 20 mA | 90.2 | 371.9 | -81.7 | 66247 |
+
+CAPLESS high with 1 uF regulates, with less margin at light load (30.8 deg at 100 uA). Its wake-up charges the 1 uF without the bleed, reaching its 1 % band 52.9 us after EN with a peak VIN current of 51.0 mA and a highest VOUT of 1.2227 V. The sequencer's capless counts raise READY 9.7 us before VOUT is within 1 %, so READY cannot be trusted with this strap.
+
+CAPLESS low with only 100 pF oscillates at every load. In a 40 us wake-up VOUT rings between about 1.15 and 1.78 V (625 mV over the last 10 us) and never settles, with a peak VIN current of 16.3 mA. The 160 us run of this case did not finish within signoff's 30-minute time-out, so the target runs 40 us.
 
 ## Results
 
@@ -234,3 +250,6 @@ Every row of the specification and every row of the project's own is met in the 
 - At ff_hot with no load EAO sits at about 0.2 V, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees.
 - The model's wake-up is within 7.25 % of the transistors' at ff_hot, against the 10 % allowed, and within 1.3 % at the other corners.
 - The flow's GDS of the sequencer gets no KLayout DRC or LVS, and the flow's own `make lvs` is not run because it fails as installed.
+- In the capless mode a 100 uA load step at light load rings (capless_ringing) and the step from 20 mA back to 1 mA overshoots by more than 100 mV (capless_overshoot), both after three recorded attempts (doc/notes/capless-ringing.md). Both are in the pending list with their best figures.
+- In the capless mode with no load VOUT recovers from an overshoot only as fast as the driver diode recharges Cm. The no-load capless wake-up overshoots to 1.234 V at ff_hot and settles slowly, and takes 10.4 us at ss_cold (doc/notes/capless-wake-tail.md).
+- The model's capless frames take C_OUT at 100 pF and the sequencer's capless counts, but keep the 1 uF mode's loop crossovers, not the capless loop's.
