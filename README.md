@@ -27,24 +27,40 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv dev
 
 ## Results
 
-In the clean-clone CI run of `.ci/run` at commit a74a5e0 (24 December 2026), `signoff run signoff/hazwake_ldo.toml` ended SIGNOFF PASS: all 36 rows of the specification and of the project's own passed at their corners, and the three planted faults (two in the circuit, one in the sequencer's RTL) were each caught. `signoff run signoff/hazwake_pass.toml` ended SIGNOFF PASS on the drawn pass array: DRC, LVS, extraction, its on-resistance row and the layout fault. doc/datasheet.md gives every row at each corner with its limit and source, the curves and the model's figures.
+In the clean-clone CI run of `.ci/run` at commit 45f004c (25 December 2026), `signoff run signoff/hazwake_ldo.toml` ended SIGNOFF OPEN: 50 of its 52 row items passed at their corners, and the two that failed, capless_ringing and capless_overshoot, are on the pending list after three recorded attempts each. All four planted faults (two in the circuit, one in the capless compensation and one in the sequencer's RTL) were caught. `signoff run signoff/hazwake_pass.toml` ended SIGNOFF PASS on the drawn pass array: DRC, LVS, extraction, its on-resistance row and the layout fault. So the 1 uF mode is signed off and the capless mode is not. doc/datasheet.md gives every row at each corner with its limit and source, the curves and the model's figures.
 
-Every bench of hazwake_ldo ran with Magic's extraction of the drawn pass array (capacitance only) in place of its schematic, and the other blocks as schematics with estimated wire loads; signoff's table calls these rows "on the schematic" because the other blocks are. Rows with samples give mean less or plus 3 sigma of the fixed-seed mismatch samples. The main figures of that run:
+Every bench of hazwake_ldo ran with Magic's extraction of the drawn pass array (capacitance only) in place of its schematic, and the other blocks as schematics with estimated wire loads; signoff's table calls these rows "on the schematic" because the other blocks are. Rows with samples give mean less or plus 3 sigma of the fixed-seed mismatch samples. The main figures of that run, with CAPLESS low and 1 uF:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| wake-up, EN to VOUT within 1 % for good at 1 mA (us) | 36.79 | 35.87 | 42.21 | at most 80 |
+| wake-up, EN to VOUT within 1 % for good at 1 mA (us) | 36.76 | 35.87 | 42.34 | at most 80 |
 | peak VIN current during the wake-up (mA) | 36.9 | 39.1 | 37.1 | at most 60 |
-| model's wake-up against the transistors' (%) | 1.25 | 1.27 | 7.25 | at most 10 |
+| model's wake-up against the transistors' (%) | 1.25 | 1.29 | 7.62 | at most 10 |
 | quiescent VIN current, no load (uA) | 20.2 | | | at most 50 |
-| power-down current, VIN and VDD (nA) | | | 54.1 | at most 200 |
+| power-down current, VIN and VDD (nA) | | | 60.3 | at most 200 |
 | dropout at 20 mA (mV) | | 142.2 | | at most 250 |
-| lowest phase margin of nine loads (deg) | 55.3 | 59.3 | 56.2 | at least 45 |
+| lowest phase margin of nine loads (deg) | 55.2 | 59.1 | 56.1 | at least 45 |
 | undershoot, 1 to 20 mA in 1 us (mV) | 8.8 | 6.6 | 11.6 | at most 50 |
-| VOUT over line, load and 30 mismatch samples (V) | 1.177 to 1.225 | 1.177 to 1.223 | 1.176 to 1.227 | 1.152 to 1.248 |
-| sequencer's slack, routed, slow and fast corners with 5 % derate (ns) | 0.128 | | | at least 0 |
+| sequencer's slack, routed, slow and fast corners with 5 % derate (ns) | 0.126 | | | at least 0 |
 
-The logic bench printed 0 failures in Icarus and Verilator and the reset test 0 unknown outputs, and the routed sequencer had no routing or antenna violations. The power-down current splits into about 50 nA from VIN and 4.5 nA from VDD (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA. The pass array (6302 um2) read 8.67 Ohm at VSG 1.14 V at ss_cold against the 11.8 Ohm of its own row, and its straps add 99.5 mOhm from VIN to VOUT by the layout script's count from the drawn sizes.
+With CAPLESS high and 50 to 200 pF on chip, in the same run:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| wake-up at 1 mA, 100 pF (us) | 5.94 | 7.72 | 4.79 | at most 10 |
+| highest VOUT during that wake-up (V) | 1.200 | 1.200 | 1.205 | at most 1.26 |
+| EN to READY (us) | 18.25 | 18.25 | 18.25 | at most 25 |
+| lowest phase margin, nine loads, 50 and 200 pF (deg) | 54.3 | 63.3 | 50.2 | at least 45 |
+| undershoot, 1 to 20 mA in 1 us, 100 pF (mV) | 25.0 | 19.2 | 32.1 | at most 65 |
+| overshoot, 20 to 1 mA in 1 us, 100 pF (mV) | 114.2 | 103.2 | 128.5 | at most 100 (not met) |
+| largest ratio of successive ringing peaks, 100 uA step | 1.82 | 1.59 | 2.22 | at most 0.5 (not met) |
+| limit loop margin, 100 pF (deg) | 57.0 | 82.6 | 52.0 | at least 45 |
+| quiescent VIN current, no load (uA) | 16.7 | | | at most 50 |
+| power-down current with CAPLESS high (nA) | | | 60.9 | at most 200 |
+
+The capless rows are the project's own, set by the plan's capacitor-less option. The capless mode's design, its plots and the wrong-strap cases are in the datasheet. The ringing and the overshoot come from the class-A gate drive at light load, which pulls GATE up only with the driver diode's current (doc/notes/capless-ringing.md).
+
+The logic bench printed 0 failures in Icarus and Verilator and the reset test 0 unknown outputs, and the routed sequencer had no routing or antenna violations. The power-down current at ff_hot splits into 54.1 nA from VIN and 6.1 nA from VDD (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA. The pass array (6302 um2) read 8.67 Ohm at VSG 1.14 V at ss_cold against the 11.8 Ohm of its own row, and its straps add 99.5 mOhm from VIN to VOUT by the layout script's count from the drawn sizes.
 
 The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`, and the array in doc/plots/pass_layout.png, drawn by `make pass-plot`. The datasheet's other curves are drawn by `make plots`.
 
