@@ -47,9 +47,24 @@ At EN the gate is released with node m already at ground, so Cm holds the off st
 
 | Capless figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-@CAPLESS_TABLE@
+| Rm with its switch (Ohm) | 427.5 | 457.3 | 356.9 | 300 to 560 |
+| wake-up at 1 mA, 100 pF (us) | 5.94 | 7.72 | 4.79 | at most 10 |
+| highest VOUT during that wake-up (V) | 1.200 | 1.200 | 1.205 | at most 1.26 |
+| READY less VOUT within 1 % (us) | 12.31 | 10.53 | 13.46 | at least 0 |
+| EN to READY (us) | 18.25 | 18.25 | 18.25 | at most 25 |
+| peak VIN current, wake-up / 0.1 Ohm short (mA) | 1.22 / 37.8 | 1.59 / 43.0 | 1.40 / 37.0 | at most 60 |
+| lowest phase margin, nine loads, 50 and 200 pF (deg) | 54.3 | 63.3 | 50.2 | at least 45 |
+| limit loop margin, lower of the two levels (deg) | 57.0 | 82.6 | 52.0 | at least 45 |
+| undershoot, 1 to 20 mA in 1 us, 100 pF (mV) | 25.0 | 19.2 | 32.1 | at most 65 |
+| overshoot, 20 to 1 mA in 1 us, 100 pF (mV) | 114.2 | 103.2 | 128.5 | at most 100, not met |
+| lowest READY through that step (% of VDD) | 100 | 100 | 100 | at least 90 |
+| largest ratio of successive ringing peaks, 100 uA step | 1.82 | 1.59 | 2.22 | at most 0.5, not met |
+| quiescent VIN current, no load (uA) | 16.7 | | | at most 50 |
+| power-down current, VIN and VDD (nA) | | | 60.9 | at most 200 |
+| VOUT after the discharge (mV) | 1.4e-5 | 4.5e-8 | 0.0040 | 0 to 12 |
+| PSRR at 10 kHz, 20 mA, VIN 1.8 V (dB) | 59.4 | 60.2 | 58.5 | stretch, at least 40 |
 
-@CAPLESS_SOURCE@
+These figures are from the clean-clone CI run of .ci/run at commit 45f004c (schematic with the extracted pass array, event view of the sequencer in the clocked benches, transistor view in the quiescent and power-down benches). The ringing ratio is worst at the 10 uA load at every corner. With the compensation switched out, the 1 uF mode's lowest phase margin at tt moved from 55.20 to 55.22 deg (loop bench, schematic), within the 1 deg that the plan expected.
 
 ![capless wake-up at the three corners](plots/capless_wake_corners.png)
 
