@@ -64,7 +64,7 @@ At EN the gate is released with node m already at ground, so Cm holds the off st
 | VOUT after the discharge (mV) | 1.4e-5 | 4.5e-8 | 0.0040 | 0 to 12 |
 | PSRR at 10 kHz, 20 mA, VIN 1.8 V (dB) | 59.4 | 60.2 | 58.5 | stretch, at least 40 |
 
-These figures are from the clean-clone CI run of .ci/run at commit 45f004c (schematic with the extracted pass array, event view of the sequencer in the clocked benches, transistor view in the quiescent and power-down benches). The ringing ratio is worst at the 10 uA load at every corner. With the compensation switched out, the 1 uF mode's lowest phase margin at tt moved from 55.20 to 55.22 deg (loop bench, schematic), within the 1 deg that the plan expected.
+These figures are from the clean-clone CI run of .ci/run at commit 45f004c (schematic with the extracted pass array, event view of the sequencer in the clocked benches, transistor view in the quiescent and power-down benches). The ringing ratio is worst at the 10 uA load at every corner. With the compensation switched out, the 1 uF mode's lowest phase margin at tt moved by under 0.1 deg (55.216 deg in the loop bench before hazwake_comp was added, 55.22 deg in this run), within the 1 deg that the plan expected.
 
 ![capless wake-up at the three corners](plots/capless_wake_corners.png)
 
