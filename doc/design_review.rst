@@ -207,28 +207,28 @@ Findings on the capacitor-less option
      - A capacitor from VOUT into the amplifier's mirror alone closes a local loop (EAO, GATE, VOUT, the capacitor, the mirror) with a gain near 580 at 20 mA and three poles inside it. Its closed-loop poles lie in the right half plane, and the main break at VOUT does not open it, so the loop bench looks fine while the circuit oscillates.
      - hazwake_comp: a Miller capacitor with a nulling resistor across the pass (Cm from GATE, Rm with its PMOS switch to VOUT), and a small capacitor through a resistor into the mirror's diode node (COMP).
      - capless loop bench at nine loads with 50 and 200 pF (capless_phase_margin); capless_ringing, a 100 uA step with a 20 ns edge at each load, each peak under half the one before
-     - @F1@
+     - Partly met: capless_phase_margin at 50.2 deg or more over the nine loads, both capacitances and three corners. capless_ringing is not met (1.82, 1.59 and 2.22 at 200 pF, worst at 10 uA) after three recorded attempts, and is pending. The ringing is a large-signal recovery of EAO at light load, not a right-half-plane pole of the small-signal loop.
    * - F2
      - high
      - With no load the gate node's conductance is the driver diode's at a two-hundredth of the pass current, a pole near 0.17 MHz under any useful crossover. A minimum load to raise it costs 150 to 270 uA.
      - With Cm across the pass the gate node is the dominant pole, so its light-load conductance moves only that pole, and no minimum load is needed.
      - capless loop at 0 and 10 uA at every corner; capless_quiescent at tt
-     - @F2@
+     - Met: the capless loop at 0 and 10 uA keeps 50.2 deg or more at every corner, and capless_quiescent reads 16.7 uA at tt. No minimum load is drawn.
    * - F3
      - high
      - With EN low and CAPLESS high the strap shifter's input stays high, and its bias device draws about 1 uA at ff_hot against the 200 nA power-down row.
      - The strap shifter is fed with CAPLESS AND EN from an always-on gate in hazwake_psw.
      - powerdown bench at ff_hot with CAPLESS high (capless_powerdown_current), VIN and VDD shares; capless_output_discharged at every corner
-     - @F3@
+     - Met: 60.9 nA at ff_hot with CAPLESS high (54.1 nA from VIN and 6.7 nA from VDD in the bench run), and VOUT discharged to 0.004 mV or less at every corner.
    * - F4
      - medium
      - A 100 mV undershoot of the capless step from VOUT at its 3 sigma low end reaches 1.076 V, under the output-good comparator's falling threshold, so READY falls for about ten clocks.
      - capless_undershoot at most 65 mV, and a row that READY stays high through the capless step.
      - capless step at every corner (capless_undershoot, capless_overshoot, capless_ready_held)
-     - @F4@
+     - Partly met: undershoot 19.2 to 32.1 mV and READY held at 100% of VDD at every corner. capless_overshoot is not met (103.2 to 128.5 mV against 100 mV) after three recorded attempts, and is pending.
    * - F5
      - medium
      - The capless additions cost about 2,000 CPU-seconds, so CI would exceed its 30 minutes.
      - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
      - clean-clone CI run with its timing table in the CI timing note
-     - @F5@
+     - Not met: the clean-clone run at 45f004c took 36 min 3 s (rows 1453 s, faults 438 s). The isolation bench had to go back to the default integration order, which made the planted fault psw_ready_on_en about four times slower. See the note on CI timing.

@@ -97,7 +97,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 28 min 17 s on 8 cores at commit a74a5e0; the time of each bench is in doc/notes/ci-timing.md.
+`.ci/run` on a clean clone with an empty HOME took 36 min 3 s on 8 cores at commit 45f004c, over the 30 minutes set for it; the times are in doc/notes/ci-timing.md.
 
 ## Layout of the repository
 

@@ -1,5 +1,11 @@
 # CI run timing
 
+The last clean-clone run of `.ci/run`, at commit 45f004c with an empty HOME on 8 cores, took 36 min 3 s, over the 30 minutes set for CI. The sign-off of hazwake_ldo took 1453 s for its rows and 438 s for its four planted faults. The capless mode added 43 runs (ringing, step, loop, wake, short, limit, quiescent, power-down, psrr and comp_rm with CAPLESS high). signoff starts runs in the order of the rows, so the capless step and ringing rows, the longest of the mode, come first among the project's rows. The 1 uF wake runs stop at 120 us, the VIN-late wake at 230 us and the restart at 130 us, and the capless step comes at 40 us, each with the same figures at tt. The faults take longer than before because the isolation bench is back on the default integration order (see below), and psw_ready_on_en runs it at three corners.
+
+A run at commit da10f3d, before the last of these cuts, took 34 min 39 s with 1709 s for the rows. The older table below is from the run at commit a74a5e0.
+
+## Run at commit a74a5e0
+
 `.ci/run` on a clean clone with an empty HOME took 28 min 17 s of wall time on 8 cores, at commit a74a5e0. The sign-off of hazwake_ldo took 1199 s for its rows and 412 s for its three planted faults, and that of hazwake_pass under half a minute. The faults take longer than their benches because signoff shares the cores among the faults, so the three isolation runs of psw_ready_on_en go two and then one. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of a run's first file to its last, with up to seven other runs on the machine.
 
 | Bench | Corner | Runs | Wall time (s) |
