@@ -207,7 +207,7 @@ Findings on the capacitor-less option
      - A capacitor from VOUT into the amplifier's mirror alone closes a local loop (EAO, GATE, VOUT, the capacitor, the mirror) with a gain near 580 at 20 mA and three poles inside it. Its closed-loop poles lie in the right half plane, and the main break at VOUT does not open it, so the loop bench looks fine while the circuit oscillates.
      - hazwake_comp: a Miller capacitor with a nulling resistor across the pass (Cm from GATE, Rm with its PMOS switch to VOUT), and a small capacitor through a resistor into the mirror's diode node (COMP).
      - capless loop bench at nine loads with 50 and 200 pF (capless_phase_margin); capless_ringing, a 100 uA step with a 20 ns edge at each load, each peak under half the one before
-     - Partly met: capless_phase_margin at 50.2 deg or more over the nine loads, both capacitances and three corners. capless_ringing is not met (1.82, 1.59 and 2.22 at 200 pF, worst at 10 uA) after three recorded attempts, and is pending. The ringing is a large-signal recovery of EAO at light load, not a right-half-plane pole of the small-signal loop.
+     - Partly met: capless_phase_margin at 50.2 deg or more over the nine loads, both capacitances and three corners. capless_ringing is not met (1.82, 1.59 and 2.22 at 200 pF, worst at 10 uA) after three recorded attempts, and is pending. The note on capless ringing traces it to EAO swinging to the rail after the first overdrive at light load.
    * - F2
      - high
      - With no load the gate node's conductance is the driver diode's at a two-hundredth of the pass current, a pole near 0.17 MHz under any useful crossover. A minimum load to raise it costs 150 to 270 uA.
