@@ -275,9 +275,9 @@ The OpenROAD flow (flow/run_flow.tcl, signoff bench flow) places the netlist tha
 
 ## Open items
 
-Every row of the specification and every row of the project's own is met in the CI run above. These items stay open or short of the plan:
+Every row of the specification is met in the CI run above, and every row of the project's own but capless_ringing and capless_overshoot. These items stay open or short of the plan:
 
-- The wake-up with the sequencer's kit cells at transistor level (`make wake-transistor`, tt) stops with "timestep too small" before the release, in four recorded attempts (15.50 us with the sign-off options, 7.50 us with the deck's nodes numbered in another order, 2.26 us with maxord 2 and reltol 1e-3). The node that ngspice names only follows the node numbering, every rail and the sequencer's nets fail in the same iteration, and the same deck with the event view runs through, so the stop lies in the kit's standard cells at transistor level rather than in one node of the macro (doc/notes/seq-timestep.md). The event view's wake-up is therefore not compared with the transistor view's.
+- The wake-up with the sequencer's kit cells at transistor level (`make wake-transistor`, tt), an entry of the pending list, stops with "timestep too small" before the release, in four recorded attempts (15.50 us with the sign-off options, 7.50 us with the deck's nodes numbered in another order, 2.26 us with maxord 2 and reltol 1e-3). The node that ngspice names only follows the node numbering, every rail and the sequencer's nets fail in the same iteration, and the same deck with the event view runs through, so the stop lies in the kit's standard cells at transistor level rather than in one node of the macro (doc/notes/seq-timestep.md). The event view's wake-up is therefore not compared with the transistor view's.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout still meets its row (142.2 mV against 250 mV), because the driver pulls GATE to about 26 mV at the dropout point.
 - At ff_hot with no load EAO sits at about 0.2 V, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees.
 - The model's wake-up is within 7.25 % of the transistors' at ff_hot, against the 10 % allowed, and within 1.3 % at the other corners.
