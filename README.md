@@ -93,7 +93,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
     make wake     # builds the netlists, runs the wake-up at tt, prints its figures and draws doc/plots/wake_tt.png
     make test     # measurement, logic and layout-rule tests, then signoff run on every configuration and the pending list
 
-`make` alone builds what the benches include: the sequencer, synthesised and routed by the OpenROAD flow in about a minute, as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side), before the build ran the OpenROAD flow. With the flow in the build and the wake bench at eight variants (the capless wake-up among them), `make wake` took 4 min 12 s on a clean clone of commit 45f004c's successor on the idle machine, and 14 min 33 s on a clean clone held to two cores. Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make datasheet-table RUN="..."` (the datasheet's table from the last sign-off reports), `make flow` (the flow bench again into build/flow_bench, which must give the build's routed netlist) `make logic-bench` (the sequencer's bench around the model), and `make capless-wake-20ma` and `make wrong-strap` (the capless wake-up at 20 mA and both wrong straps, into build/capless; see the note on the capless runs).
+`make` alone builds what the benches include: the sequencer, synthesised and routed by the OpenROAD flow in about a minute, as `build/hazwake_seq.spice` (transistor view) and `build/hazwake_seq_event.vvp` (event view), and the pass array as `build/layout/hazwake_pass.gds`. CI runs `.ci/run`, which installs gnuplot-nox where it is missing and calls `make test`. `make wake` took 3 min 33 s on a clean clone with the machine otherwise idle (build, and the wake bench at tt with its six variants side by side), before the build ran the OpenROAD flow. With the flow in the build and the wake bench at eight variants (the capless wake-up among them), `make wake` took 4 min 12 s on a clean clone of commit a63f04a on the idle machine, and 14 min 33 s on a clean clone held to two cores. Runs outside CI: `make crossings`, `make wake-transistor`, `make pass-plot`, `make plots` (the datasheet's curves, about 8 minutes), `make datasheet-table RUN="..."` (the datasheet's table from the last sign-off reports), `make flow` (the flow bench again into build/flow_bench, which must give the build's routed netlist) `make logic-bench` (the sequencer's bench around the model), and `make capless-wake-20ma` and `make wrong-strap` (the capless wake-up at 20 mA and both wrong straps, into build/capless; see the note on the capless runs).
 
 ## CI timing
 
