@@ -15,9 +15,20 @@ xrm m rm_s GND rppd w=5u l=6u $ about 330 ohm
 xswm rm_s CL_HVB VOUT VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ about 100 ohm at VIN 1.6 and 1.8 V
 xswm_n rm_s CL_HV VOUT GND sg13_hv_nmos w=40u l=0.45u ng=4 $ carries the switch at VIN 3.3 V
 
-* m held at ground while disabled, so Cm already holds the off state
-* (GATE at VIN, VOUT at ground) when the switch closes at EN
-xoff m EN_HVB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+* disable order
+* m is held at ground while disabled, so Cm already holds the off state
+* (GATE at VIN, VOUT at ground) when the switch closes at EN.
+* At EN low, EN_HVB rises 8 to 15 ns before EN_HV falls, and in that time the
+* loop and the discharge switch took GATE down through Cm and turned the pass
+* on. GATE is therefore pulled up here from EN_HVB, and m is tied to ground
+* only once the nulling switch is open, slowly enough for the pull-up to hold GATE.
+xpu_invp pu_gate EN_HVB VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 $ turns the pull-up off within a few ns at EN
+xpu_invn pu_gate EN_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ turns it on within 1 ns of EN_HVB
+xpu GATE pu_gate VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4 $ about 300 ohm at ss_cold, beats the driver's 250 uA
+xcl_invp cl_low CL_HV VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ cl_low high once CL_HV is low, so both halves of the switch are open
+xcl_invn cl_low CL_HV GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ as xcl_invp
+xoff m EN_HVB off_s GND sg13_hv_nmos w=1u l=1u ng=1 $ 60 to 250 uA, m at ground within about 1 us
+xoff_cl off_s cl_low GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for cl_low
 
 * 1 uF mode: m tied to GATE only while enabled, so Cm is shorted and m never floats
 xtie m CL_HV tie VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ carries no current, only holds m
@@ -38,6 +49,9 @@ xccl V_CS ccl cap_cmim w=36u l=36u $ about 2 pF, as the limit's own
 xswl ccl CL_HV GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ on with CL_HV at VIN
 
 cw_m m GND 20f
+cw_off_s off_s GND 2f
+cw_pu_gate pu_gate GND 3f
+cw_cl_low cl_low GND 2f
 cw_rm_s rm_s GND 10f
 cw_cc_r cc_r GND 5f
 .ends
