@@ -15,8 +15,7 @@ xrm m rm_s GND rppd w=5u l=6u $ about 330 ohm
 xswm rm_s CL_HVB VOUT VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ about 100 ohm at VIN 1.6 and 1.8 V
 xswm_n rm_s CL_HV VOUT GND sg13_hv_nmos w=40u l=0.45u ng=4 $ carries the switch at VIN 3.3 V
 
-* disable order
-* m is held at ground while disabled, so Cm already holds the off state
+* m held at ground while disabled, so Cm already holds the off state
 * (GATE at VIN, VOUT at ground) when the switch closes at EN.
 * At EN low, EN_HVB rises 8 to 15 ns before EN_HV falls, and in that time the
 * loop and the discharge switch took GATE down through Cm and turned the pass
