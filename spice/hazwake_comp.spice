@@ -19,14 +19,14 @@ xswm_n rm_s CL_HV VOUT GND sg13_hv_nmos w=40u l=0.45u ng=4 $ carries the switch 
 * (GATE at VIN, VOUT at ground) when the switch closes at EN.
 * At EN low, EN_HVB rises 8 to 15 ns before EN_HV falls, and in that time the
 * loop and the discharge switch took GATE down through Cm and turned the pass
-* on. GATE is therefore pulled up here from EN_HVB, and m is tied to ground
-* only once the nulling switch is open, slowly enough for the pull-up to hold GATE.
+* on. GATE is therefore pulled up here from EN_HVB and held there while m
+* falls, and m is tied to ground only once the nulling switch is open.
 xpu_invp pu_gate EN_HVB VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 $ turns the pull-up off within a few ns at EN
 xpu_invn pu_gate EN_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ turns it on within 1 ns of EN_HVB
 xpu GATE pu_gate VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4 $ about 300 ohm at ss_cold, beats the driver's 250 uA
 xcl_invp cl_low CL_HV VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ cl_low high once CL_HV is low, so both halves of the switch are open
 xcl_invn cl_low CL_HV GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ as xcl_invp
-xoff m EN_HVB off_s GND sg13_hv_nmos w=1u l=1u ng=1 $ 60 to 250 uA, m at ground within about 1 us
+xoff m EN_HVB off_s GND sg13_hv_nmos w=1u l=0.45u ng=1 $ with xoff_cl 60 to 250 uA, m at ground within about 1 us
 xoff_cl off_s cl_low GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for cl_low
 
 * 1 uF mode: m tied to GATE only while enabled, so Cm is shorted and m never floats
