@@ -5,8 +5,8 @@ hazwake_ldo output after EN falls, from regulation at 1 mA
 .include supplies.sp
 .include regulating.sp
 
-* enabled from the operating point with the clock held, normal limit level,
-* then EN falls; release falls with it, as the isolation gates force it
+* enabled from the operating point, clock held, normal limit level
+* release falls with EN, as the isolation gates force it
 ven en_s 0 pwl(0 {vlogic} {toff} {vlogic} {toff+2n} 0)
 ren en_s en 50
 vclk clk_s 0 0
@@ -23,8 +23,8 @@ cready ready 0 20f
 crel rel_seq 0 5f
 rload vout 0 1.2k
 
-* The steps are fine through the switching and may grow in the 1 uF case,
-* which takes several hundred microseconds to discharge.
+* The step limit follows the window, because the 1 uF case takes several
+* hundred microseconds to discharge.
 .csparam toff={toff}
 .csparam tstop={toff + window}
 .csparam tmax={window / 4000}

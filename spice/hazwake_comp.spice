@@ -26,7 +26,7 @@ xpu_invn pu_gate EN_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ turns it on wit
 xpu GATE pu_gate VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4 $ about 300 ohm at ss_cold, beats the driver's 250 uA
 xcl_invp cl_low CL_HV VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 $ cl_low high once CL_HV is low, so both halves of the switch are open
 xcl_invn cl_low CL_HV GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ as xcl_invp
-xoff m EN_HVB off_s GND sg13_hv_nmos w=1u l=0.45u ng=1 $ with xoff_cl 60 to 250 uA, m at ground within about 1 us
+xoff m EN_HVB off_s GND sg13_hv_nmos w=1u l=0.45u ng=1 $ with xoff_cl about 60 uA at ss_cold, m at ground within 2 us
 xoff_cl off_s cl_low GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for cl_low
 
 * 1 uF mode: m tied to GATE only while enabled, so Cm is shorted and m never floats
