@@ -50,3 +50,7 @@ While disabled, m falls at about 60 uA at ss_cold (1.3 V/us), and GATE stays wit
 The powerdown bench gives 60.37 nA at ff_hot in the 1 uF mode and 60.97 nA with CAPLESS high, and VOUT at most 0.093 mV at every corner. The powerup bench gives VOUT at most 0.0038 mV at every corner in both supply orders. Both were run with the tie of m at l 1u, a size tried on the way. The powerdown bench at ff_hot on the present sizes gives the same figures.
 
 The 2 pF that hazwake_comp adds to V_CS in the capless mode keeps its charge when CL_HV opens its switch, and its bottom plate is pushed to -0.5 to -0.76 V as V_CS is reset. At the next EN it returns V_CS 20 to 70 mV above ground, below the threshold of the driver's source device.
+
+## Other rows on the present sizes
+
+The added devices are off while EN is high. The wake bench in its default case (1 uF, 1 mA) gives wake-up times of 36.76, 35.87 and 42.34 us at tt, ss_cold and ff_hot, READY 39.49, 39.38 and 32.91 us after VOUT, and peak VIN currents of 36.88, 39.08 and 37.11 mA. With CAPLESS high, 1 mA and 100 pF it gives 5.94, 7.72 and 4.79 us, READY 12.31, 10.53 and 13.46 us after VOUT, a highest VOUT of 1.2004, 1.1999 and 1.2046 V and 1.22, 1.59 and 1.40 mA. The loop bench gives a lowest margin of 55.22 deg at tt in the 1 uF mode, and 54.34 and 50.22 deg at tt and ff_hot with CAPLESS high and 200 pF. All are schematic runs with the extracted pass array.
