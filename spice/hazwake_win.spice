@@ -1,0 +1,59 @@
+* hazwake_win: window comparators around the capless setpoint
+
+.subckt hazwake_win FB VREF VBP VIN GND CL_HV CL_HVB LIM_HV BOOST_B PULL
+
+* upper comparator, fires while FB is over VREF by about 10 mV
+xup_tail up_t VBP VIN VIN sg13_hv_pmos w=16u l=10u ng=8 $ eight bias units, 4 uA
+xup_fb up_d FB up_t up_t sg13_hv_pmos w=28u l=2u ng=7 $ seven fingers against six, the offset of the window
+xup_ref up_x VREF up_t up_t sg13_hv_pmos w=24u l=2u ng=6 $ six fingers of xup_fb's
+xup_md up_d up_d nsrc GND sg13_hv_nmos w=4u l=4u ng=1 $ low vgs, so the pair above keeps its headroom at VIN 1.6 V
+xup_mo up_x up_d nsrc GND sg13_hv_nmos w=4u l=4u ng=1 $ matched to xup_md
+xup_kd up_d VBP VIN VIN sg13_hv_pmos w=2u l=10u $ keeps the diode on while the pair is steered away from it
+xup_kx up_x VBP VIN VIN sg13_hv_pmos w=2u l=10u $ matched to xup_kd
+xup_cs up_o up_x nsrc GND sg13_hv_nmos w=2u l=0.5u ng=1 $ small, for the least load on up_x
+xup_ld up_o VBP VIN VIN sg13_hv_pmos w=4u l=10u ng=2 $ two units, 1 uA
+xup_hold up_o CL_HV VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ holds up_o high while the bias is off
+
+* lower comparator, fires while FB is under VREF by about 10 mV
+xdn_tail dn_t VBP VIN VIN sg13_hv_pmos w=16u l=10u ng=8 $ eight bias units, 4 uA
+xdn_fb dn_x FB dn_t dn_t sg13_hv_pmos w=24u l=2u ng=6 $ six fingers against seven, the offset of the window
+xdn_ref dn_d VREF dn_t dn_t sg13_hv_pmos w=28u l=2u ng=7 $ seven fingers of xdn_fb's
+xdn_md dn_d dn_d nsrc GND sg13_hv_nmos w=4u l=4u ng=1 $ as xup_md
+xdn_mo dn_x dn_d nsrc GND sg13_hv_nmos w=4u l=4u ng=1 $ matched to xdn_md
+xdn_kd dn_d VBP VIN VIN sg13_hv_pmos w=2u l=10u $ as xup_kd
+xdn_kx dn_x VBP VIN VIN sg13_hv_pmos w=2u l=10u $ matched to xdn_kd
+xdn_cs dn_o dn_x nsrc GND sg13_hv_nmos w=2u l=0.5u ng=1 $ as xup_cs
+xdn_ld dn_o VBP VIN VIN sg13_hv_pmos w=4u l=10u ng=2 $ two units, 1 uA
+xdn_hold dn_o CL_HV VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ holds dn_o high while the bias is off
+
+* both comparators are cut at their nmos sources outside the capless mode
+xen nsrc CL_HV GND GND sg13_hv_nmos w=4u l=0.45u ng=1 $ under 1 mV at 3 uA
+
+* boost switch gate, low while the upper comparator fires
+xup_ip up_fire up_o VIN VIN sg13_hv_pmos w=1u l=0.4u $ minimum length, loads up_o with a few ff
+xup_in up_fire up_o GND GND sg13_hv_nmos w=0.5u l=0.45u $ minimum size
+xbst_p1 BOOST_B up_fire VIN VIN sg13_hv_pmos w=2u l=0.4u $ nand of up_fire and CL_HV
+xbst_p2 BOOST_B CL_HV VIN VIN sg13_hv_pmos w=2u l=0.4u $ as xbst_p1
+xbst_n1 BOOST_B up_fire bst_n GND sg13_hv_nmos w=4u l=0.45u $ pulls the boost switch's gate down in a few ns
+xbst_n2 bst_n CL_HV GND GND sg13_hv_nmos w=4u l=0.45u $ as xbst_n1
+
+* pull-down switch gate, high while the lower comparator fires after the release
+xdn_ip dn_fire dn_o VIN VIN sg13_hv_pmos w=1u l=0.4u $ as xup_ip
+xdn_in dn_fire dn_o GND GND sg13_hv_nmos w=0.5u l=0.45u $ minimum size
+xpl_p1 pl_b dn_fire VIN VIN sg13_hv_pmos w=1u l=0.4u $ nand of dn_fire, CL_HV and LIM_HV
+xpl_p2 pl_b CL_HV VIN VIN sg13_hv_pmos w=1u l=0.4u $ as xpl_p1
+xpl_p3 pl_b LIM_HV VIN VIN sg13_hv_pmos w=1u l=0.4u $ as xpl_p1
+xpl_n1 pl_b dn_fire pl_n1 GND sg13_hv_nmos w=1.5u l=0.45u $ three in series
+xpl_n2 pl_n1 CL_HV pl_n2 GND sg13_hv_nmos w=1.5u l=0.45u $ as xpl_n1
+xpl_n3 pl_n2 LIM_HV GND GND sg13_hv_nmos w=1.5u l=0.45u $ as xpl_n1
+xpl_op PULL pl_b VIN VIN sg13_hv_pmos w=2u l=0.4u $ drives the pull-down switch's gate
+xpl_on PULL pl_b GND GND sg13_hv_nmos w=1u l=0.45u $ half of xpl_op
+
+cw_up_x up_x GND 2f
+cw_dn_x dn_x GND 2f
+cw_up_o up_o GND 2f
+cw_dn_o dn_o GND 2f
+cw_nsrc nsrc GND 3f
+cw_boost_b BOOST_B GND 10f $ route to the boost switch in hazwake_drv
+cw_pull PULL GND 10f $ route to the pull-down switch in hazwake_drv
+.ends
