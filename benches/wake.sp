@@ -3,10 +3,12 @@ hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k clock=1 vlogic=1.2 capless=0 cout=1u
 
-* runs stop about 25 us after the latest READY (88 us after EN at 20 mA,
-* 19 us in the capless mode) to keep CI short
+* A 1 uF run stops 25 us after its own READY, or at tstop, the latest
+* (READY 88 us after EN at 20 mA). Capless runs end at tstop.
 .param tstop={capless > 0.5 ? 40u : 120u}
 .csparam tstop={tstop}
+.csparam settle={capless > 0.5 ? 0 : 25u}
+.csparam ready_level={vlogic/2}
 
 .include supplies.sp
 
@@ -28,7 +30,24 @@ cready ready 0 20f
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate) v(xdut.xcore.cl_hv)
+
+* The event view's bridges make ngspice drop trtol to 1 for the whole deck.
+* 1 uF runs take xtrtol 7 and reltol 5e-4, which halve the iterations at the
+* clock edges. Capless runs keep the tolerances, because at no load with
+* 50 pF they stop with "timestep too small" 26 ns after EN with the looser ones.
+if settle > 0
+  option reltol=5e-4
+  set xtrtol=7
+  stop when v(ready) > $&ready_level
+end
 tran 100n $&tstop
+let t_pause = time[length(time)-1]
+if t_pause < tstop - 100n
+  delete all
+  let t_end = t_pause + settle
+  stop when time > $&t_end
+  resume
+end
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,11 @@ hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
 .include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k vlogic=1.2 capless=0
 
+* the run stops 25 us after READY, or at 230 us
+.csparam tstop=230u
+.csparam settle=25u
+.csparam ready_level={vlogic/2}
+
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies
 vvin vin_s 0 pwl(0 0 {ten+100u} 0 {ten+110u} {vdd})
 rvin vin_s vin 0.1
@@ -33,9 +38,24 @@ xdut vin vdd 0 vref ibias en clk capless vout ready hazwake_ldo
 rload vout 0 {rload}
 cready ready 0 20f
 
+* The event view's bridges make ngspice drop trtol to 1 for the whole deck.
+* xtrtol 7 with reltol 5e-4 halves the iterations at the clock edges.
+.option reltol=5e-4
+
 .control
 save v(en) v(vout) v(ready) i(vvin) v(xdut.xcore.gate)
-tran 100n 230u
+set xtrtol=7
+
+* stop at READY, then run on for settle
+stop when v(ready) > $&ready_level
+tran 100n $&tstop
+let t_pause = time[length(time)-1]
+if t_pause < tstop - 100n
+  delete all
+  let t_end = t_pause + settle
+  stop when time > $&t_end
+  resume
+end
 let iin = -i(vvin)
 set wr_singlescale
 set wr_vecnames

@@ -96,7 +96,8 @@ measure::main {
     cd $root
     set t_model [wake_time [file join $folder model_wake.dat]]
 
-    # transistors' wake-up, long enough for the model's
+    # transistors' wake-up, which stops 25 us after READY as in the wake
+    # bench, with tstop long enough for the model's as its bound
     set t_stop [expr {max(160e-6, ceil(($t_en + 1.5e-6 * $t_model + 20e-6) / 10e-6) * 10e-6)}]
     cases::run benches/wake.sp tstop=[format %.0fu [expr {$t_stop * 1e6}]] wake
     set t_transistors [wake_time [file join $folder wake.dat]]
