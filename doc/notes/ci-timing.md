@@ -4,6 +4,32 @@ The last clean-clone run of `.ci/run`, at commit 45f004c with an empty HOME on 8
 
 A run at commit da10f3d, before the last of these cuts, took 34 min 39 s with 1709 s for the rows. The older table below is from the run at commit a74a5e0.
 
+## Shorter wake-type runs
+
+A wake-up with the 1 uF output now stops 25 us after its own READY rises, where it ran to the fixed stop time of the slowest case. This holds for the wake bench with CAPLESS low, the VIN-late wake-up and the model bench's transistor wake-up, which runs the wake deck. The deck breaks the transient when READY crosses VLOGIC/2 and resumes it for 25 us. The old stop time (120 us, 230 us, and 160 us or more in the model bench) stays as a bound, so the case with CLK held, whose READY never rises, still ends at 120 us. The settled VOUT, the mean over the last 10 us, is then taken 15 to 25 us after READY.
+
+ngspice drops trtol to 1 for the whole deck when it holds XSPICE devices (the event view's bridges and d_cosim). The same 1 uF runs set xtrtol to 7 and reltol to 5e-4, which cuts the iterations at every clock edge by about half. Most of the saving comes from this, because the runs spend their time at the clock edges, about 60 steps per edge against four steps of 100 ns between edges.
+
+Two runs keep their old settings. The capless wake-up cases keep 40 us and the common tolerances, because with the looser tolerances the case at no load with 50 pF stops with "timestep too small" 26 ns after EN at tt. The restart bench keeps 130 us and the common tolerances, because with the looser tolerances it stops with "timestep too small" at 40.3 us at tt, and its READY comes at 97.5 us, so a stop after READY saves only about 6% of the run.
+
+The planted fault psw_ready_on_en now reruns psw_isolation, a 2 us run of hazwake_psw and the release level shifter alone, with the sequencer's release and ready outputs high as soon as VDD_SEQ is up. The row psw_isolation_ready reads the READY peak from the start until EN_SEQ rises. The three corners take 7.7 CPU-s together, and the isolation bench's own rows stay as they were. The product meets both new rows (READY at most 0.00025% of VDD, ff_hot). With the fault's patch applied to a copy, `signoff sim signoff/hazwake_ldo.toml psw_isolation --corner ss_cold` misses psw_isolation_ready with READY at 100% of VDD, in 3.3 CPU-s against about 200 s for each isolation run.
+
+CPU time is the user and system time that `/usr/bin/time -v` reports for `signoff sim signoff/hazwake_ldo.toml BENCH --corner CORNER` (with `-j 3` for the wake bench, `-j 1` for the others), so it counts every ngspice run of a bench at that corner. Before is commit 0db5afb and after is this change, both on the schematic with the extracted pass array, on a machine shared with up to ten other ngspice runs. The load moves a run's CPU time by up to about 20%. The figures are those of the main case (1 mA), in the order wake-up time (us), READY margin (us) and peak VIN current (mA), and for the model bench the transistors' wake-up (us) and the model's error (%).
+
+| Bench | Corner | CPU-s before | CPU-s after | Figures before | Figures after |
+|---|---|---|---|---|---|
+| wake (10 cases) | tt | 1253 | 677 | 36.757, 39.495, 36.875 | 36.759, 39.492, 36.858 |
+| wake (10 cases) | ss_cold | 1149 | 725 | 35.872, 39.380, 39.075 | 35.875, 39.377, 39.068 |
+| wake (10 cases) | ff_hot | 1348 | 838 | 42.344, 32.907, 37.107 | 42.262, 32.989, 37.095 |
+| wake_vin_late | tt | 345 | 172 | 146.53, 32.718, 51.837 | 146.54, 32.708, 52.000 |
+| wake_vin_late | ss_cold | 302 | 168 | 140.88, 39.370, 39.098 | 140.88, 39.369, 39.091 |
+| wake_vin_late | ff_hot | 339 | 179 | 147.79, 28.460, 46.794 | 147.75, 28.501, 47.046 |
+| model | tt | 308 | 150 | 36.757, 1.2468 | 36.759, 1.2395 |
+| model | ss_cold | 280 | 161 | 35.872, 1.2901 | 35.875, 1.2799 |
+| model | ff_hot | 318 | 160 | 42.332, 7.6907 | 42.262, 7.5397 |
+
+The three benches took 5642 CPU-s at the three corners before and 3230 CPU-s after. Over every case of the wake bench the wake-up time and READY margin move by at most 0.12 us and the peak VIN current by at most 0.02 mA. The capless cases give the same figures as before. The largest moves are at ff_hot at 1 mA, where VOUT still rises by about 0.01 mV/us at 120 us, so the earlier window's mean is 0.1 mV higher and VOUT enters the 1% band from above 0.08 to 0.12 us sooner, as in the earlier trial with a 100 us stop of the model bench. The VIN-late peak current moves by up to 0.25 mA (0.5%, ff_hot), which comes from the tolerances, because the peak lies at the VIN ramp, long before READY. Within these runs, every wake-up time and READY margin stays within 0.15 us of its old value, every peak current within 0.3 mA, and the model's error within 0.2 percentage points.
+
 ## Run at commit a74a5e0
 
 `.ci/run` on a clean clone with an empty HOME took 28 min 17 s of wall time on 8 cores, at commit a74a5e0. The sign-off of hazwake_ldo took 1199 s for its rows and 412 s for its three planted faults, and that of hazwake_pass under half a minute. The faults take longer than their benches because signoff shares the cores among the faults, so the three isolation runs of psw_ready_on_en go two and then one. signoff runs the benches side by side, one ngspice thread each. The times below are from that run, each taken from the creation of a run's first file to its last, with up to seven other runs on the machine.
