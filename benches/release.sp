@@ -27,23 +27,25 @@ iload vout 0 pwl(0 {istart} 1u {istart} 2u {iend})
 .tran 5n {1u + window} 0 5n
 
 .control
-save v(vout) i(vdiv) i(vvin) i(vcap) v(xdut.cl_hv) v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
+save v(vout) v(vin) i(vdiv) i(vvin) i(vcap) v(xdut.cl_hv) v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
++ @iload[current]
 run
 
 * the run must start in regulation, the output capacitor idle, in the capless mode
 let vreg = v(vout)[0]
 let idiv = i(vdiv)[0]
 meas tran icap_before avg i(vcap) from=0.2u to=1u
-let strap = v(xdut.cl_hv)[0]
+let strap = v(xdut.cl_hv)[0]/v(vin)[0]
 print vreg idiv icap_before strap
-if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or abs(icap_before) > 1u
-  echo "Error: the run did not start in regulation"
+if abs(vreg - 1.2) > 0.06 or abs(idiv - 9.2u) > 1.5u or abs(icap_before) > 1u or strap < 0.9
+  echo "Error: the run did not start in regulation in the capless mode"
   quit 1
 end
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata case.dat v(vout) v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
+let i_load = @iload[current]
+wrdata case.dat v(vout) i_load v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
 .endc
 .end
