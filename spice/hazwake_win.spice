@@ -1,6 +1,6 @@
 * hazwake_win: window comparators around the capless setpoint
 
-.subckt hazwake_win FB VREF VBP VIN GND CL_HV CL_HVB LIM_HV BOOST_B PULL GATE GB VOUT
+.subckt hazwake_win FB VREF VBP VIN GND CL_HV CL_HVB LIM_HV BOOST_B PULL GATE GB VOUT PD_BIAS
 
 * upper comparator, fires while FB is over VREF by about 10 mV
 xup_tail up_t VBP VIN VIN sg13_hv_pmos w=16u l=10u ng=8 $ eight bias units, 4 uA
@@ -34,7 +34,7 @@ xen nsrc CL_HV GND GND sg13_hv_nmos w=4u l=0.45u ng=1 $ under 1 mV at 3 uA
 * comparators' delay takes VOUT across the whole window, so the window acts
 * only at light load, where the main loop is slowest.
 xlt_rep heavy GATE VIN VIN sg13_hv_pmos w=5u l=0.4u ng=1 $ 1:480 of the pass
-xlt_ref heavy sk_d GND GND sg13_hv_nmos w=1u l=1u ng=1 $ 1 uA, as xsk_d
+xlt_ref heavy PD_BIAS GND GND sg13_hv_nmos w=1u l=1u ng=1 $ 1 uA, as xsk_d
 xlt_ip light heavy VIN VIN sg13_hv_pmos w=1u l=0.4u $ minimum size
 xlt_in light heavy GND GND sg13_hv_nmos w=0.5u l=0.45u $ minimum size
 
@@ -69,12 +69,12 @@ xpl_on PULL pl_b GND GND sg13_hv_nmos w=1u l=0.45u $ half of xpl_op
 xbi_p boost BOOST_B VIN VIN sg13_hv_pmos w=2u l=0.4u $ boost, active high
 xbi_n boost BOOST_B GND GND sg13_hv_nmos w=1u l=0.45u $ minimum size
 xsk_ref sk_s VBP VIN VIN sg13_hv_pmos w=4u l=10u ng=2 $ two bias units, 1 uA
-xsk_sw sk_d CL_HVB sk_s VIN sg13_hv_pmos w=1u l=0.4u $ on in the capless mode only
-xsk_d sk_d sk_d GND GND sg13_hv_nmos w=1u l=1u ng=1 $ mirror diode at 1 uA
-xsh_cs sh sk_d GND GND sg13_hv_nmos w=5u l=1u ng=5 $ five fingers of xsk_d, 5 uA
+xsk_sw PD_BIAS CL_HVB sk_s VIN sg13_hv_pmos w=1u l=0.4u $ on in the capless mode only
+xsk_d PD_BIAS PD_BIAS GND GND sg13_hv_nmos w=1u l=1u ng=1 $ mirror diode at 1 uA, also of the pull-down in hazwake_drv
+xsh_cs sh PD_BIAS GND GND sg13_hv_nmos w=5u l=1u ng=5 $ five fingers of xsk_d, 5 uA
 xsh_sw GB boost sh GND sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
 xrsh GATE GB GND rppd w=0.5u l=35u $ about 20 kohm, 100 mV at 5 uA
-xvs_cs vs sk_d GND GND sg13_hv_nmos w=100u l=1u ng=100 $ 100 fingers of xsk_d, 100 uA
+xvs_cs vs PD_BIAS GND GND sg13_hv_nmos w=100u l=1u ng=100 $ 100 fingers of xsk_d, 100 uA
 xvs_sw VOUT boost vs GND sg13_hv_nmos w=10u l=0.45u ng=1 $ under 50 mV at 100 uA
 
 cw_up_x up_x GND 2f
@@ -85,5 +85,6 @@ cw_nsrc nsrc GND 3f
 cw_boost_b BOOST_B GND 10f $ route to the boost switch in hazwake_drv
 cw_pull PULL GND 10f $ route to the pull-down switch in hazwake_drv
 cw_gb GB GND 20f $ route to the boost device in hazwake_drv
+cw_pd_bias PD_BIAS GND 20f $ as cw_gb
 cw_boost boost GND 5f
 .ends
