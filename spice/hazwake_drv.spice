@@ -10,7 +10,7 @@ xcs src V_CS GND GND sg13_hv_nmos w=80u l=0.5u ng=8 $ current source under the l
 xoff GATE EN_HV VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ pulls the gate to VIN
 
 * capless window: boost of the diode load above it
-xboost GATE GB bst VIN sg13_hv_pmos w=1200u l=0.4u ng=100 $ 100 units of xload, gate 100 mV under GATE while on
+xboost GATE GB bst VIN sg13_hv_pmos w=360u l=0.4u ng=30 $ 30 units of xload, gate 90 mV under GATE while on; 100 kept the no-load loop cycling
 xbst_sw bst BOOST_B VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8 $ about 200 ohm at VIN 1.6 V
 * The hold ties bst to GATE while the boost is off. A floating bst made the
 * operating point with CAPLESS high fail in gmin and source stepping.
