@@ -1,6 +1,6 @@
 # the datasheet's curves, outside CI; each target runs its benches two at a
 # time and draws into doc/plots
-PLOT_FIGURES = wake regulation loop psrr dropout capless_wake capless_loop
+PLOT_FIGURES = wake regulation loop psrr dropout capless_wake capless_loop capless_line capless_release
 
 .PHONY: plots $(addprefix plot-,$(PLOT_FIGURES))
 plots: build deps

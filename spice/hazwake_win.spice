@@ -77,6 +77,11 @@ xrsh GATE GB GND rppd w=0.5u l=35u $ about 20 kohm, 100 mV at 5 uA
 xvs_cs vs PD_BIAS GND GND sg13_hv_nmos w=100u l=1u ng=100 $ 100 fingers of xsk_d, 100 uA
 xvs_sw VOUT boost vs GND sg13_hv_nmos w=10u l=0.45u ng=1 $ under 50 mV at 100 uA
 
+* minimum load in the capless mode, which keeps the driver's diode at about
+* 120 nA at no load, so GATE can follow a fall of VIN
+xml_cs ml PD_BIAS GND GND sg13_hv_nmos w=15u l=1u ng=15 $ fifteen fingers of xsk_d, 15 uA
+xml_sw VOUT CL_HV ml GND sg13_hv_nmos w=2u l=0.45u $ capless mode only
+
 cw_up_x up_x GND 2f
 cw_dn_x dn_x GND 2f
 cw_up_o up_o GND 2f

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/plots/plots.tcl ?wake|regulation|loop|psrr|dropout|capless_wake|capless_loop ...?
+# usage: tclsh scripts/plots/plots.tcl ?wake|regulation|loop|psrr|dropout|capless_wake|capless_loop|capless_line|capless_release ...?
 #
 # Runs the benches behind the datasheet's curves, two simulations at a time,
 # and draws each curve into doc/plots. Without arguments it draws them all.
@@ -57,6 +57,12 @@ proc jobs {figure} {
         }
         capless_loop {
             list [signoff_job capless_loop_tt loop tt --at capless=1 --at cout=200p]
+        }
+        capless_line {
+            list [signoff_job capless_line_tt line tt]
+        }
+        capless_release {
+            list [signoff_job capless_release_tt release tt]
         }
         default {
             error "unknown figure $figure"
@@ -205,6 +211,21 @@ proc plot {figure} {
             }
             draw scripts/plots/wake_corners.gp $assignments $::pictures/capless_wake_corners.png
         }
+        capless_line {
+            show capless_line_tt
+            set folder $::out/capless_line_tt/spec/line/tt
+            set assignments {}
+            foreach {name number} {no_load 1 load_1ma 2 load_20ma 3} {
+                lappend assignments "$name='[one_file $folder/line_$number.dat]'"
+            }
+            draw scripts/plots/capless_line.gp [join $assignments "; "] $::pictures/capless_line_tt.png
+        }
+        capless_release {
+            show capless_release_tt
+            set folder $::out/capless_release_tt/spec/release/tt
+            draw scripts/plots/capless_release.gp [join [list "load_on='[one_file $folder/release_1.dat]'" \
+                "release='[one_file $folder/release_2.dat]'"] "; "] $::pictures/capless_release_tt.png
+        }
         psrr {
             show psrr_tt
             set extracted [one_file $::out/psrr_tt/spec/psrr/*/psrr.dat]
@@ -225,7 +246,7 @@ proc plot {figure} {
     }
 }
 
-set chosen [expr {[llength $argv] ? $argv : {wake regulation loop psrr dropout capless_wake capless_loop}}]
+set chosen [expr {[llength $argv] ? $argv : {wake regulation loop psrr dropout capless_wake capless_loop capless_line capless_release}}]
 file mkdir $out
 set queue {}
 set running [dict create]
