@@ -4,7 +4,3 @@
 
 .nodeset v(vout)=1.2 v(xdut.fb)=0.4 v(xdut.eao)=0.6
 .nodeset v(xdut.en_hvb)=0 v(xdut.lim_hvb)=0
-
-* The window's boost and pull-down are held off while the operating point is
-* solved. Free, they made gmin and source stepping fail with CAPLESS high.
-.ic v(xdut.xwin.up_fire)=0 v(xdut.pull)=0

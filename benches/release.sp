@@ -27,7 +27,7 @@ iload vout 0 pwl(0 {istart} 1u {istart} 2u {iend})
 .tran 5n {1u + window} 0 5n
 
 .control
-save v(vout) v(vin) i(vdiv) i(vvin) i(vcap) v(xdut.cl_hv) v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
+save v(vout) v(vin) i(vdiv) i(vvin) i(vcap) v(xdut.cl_hv) v(xdut.gate) v(xdut.eao)
 + @iload[current]
 run
 
@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 let i_load = @iload[current]
-wrdata case.dat v(vout) i_load v(xdut.gate) v(xdut.eao) v(xdut.boost_b) v(xdut.pull)
+wrdata case.dat v(vout) i_load v(xdut.gate) v(xdut.eao)
 .endc
 .end

@@ -29,7 +29,6 @@ iload vout 0 pwl(0 {iload} 1u {iload} 1.02u {iload + 100u})
 
 .control
 save v(vout) i(vdiv) i(vvin) i(vcap)
-+ @n.xdut.xdrv.xboost.nsg13_hv_pmos[ids] @n.xdut.xdrv.xpd_sw.nsg13_hv_nmos[ids]
 run
 
 * the run must start in regulation, the output capacitor idle
@@ -45,8 +44,6 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let i_boost = @n.xdut.xdrv.xboost.nsg13_hv_pmos[ids]
-let i_pull = @n.xdut.xdrv.xpd_sw.nsg13_hv_nmos[ids]
-wrdata case.dat v(vout) i_boost i_pull
+wrdata case.dat v(vout)
 .endc
 .end

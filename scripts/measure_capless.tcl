@@ -169,33 +169,3 @@ proc capless::ready_held {times ready t_step vlogic} {
     }
     expr {100.0 * $lowest / $vlogic}
 }
-
-# mean magnitude of a current from start to end, both inside the run
-proc capless::rest_current {times current start end} {
-    measure::check_lengths $times $current
-    if {$start < [lindex $times 0] || $end > [lindex $times end] || $end <= $start} {
-        error "rest_current: the window $start to $end s is not inside the run"
-    }
-    measure::mean $times [lmap i $current {expr {abs($i)}}] $start $end
-}
-
-# Firings of a window comparator, counted where its switch gate crosses half
-# of VIN, falling for the boost and rising for the pull-down. A gate already
-# past the threshold at the first point is one firing.
-proc capless::firings {times gate vin edge} {
-    measure::check_lengths $times $gate $vin
-    if {$edge ni {falling rising}} {
-        error "firings: edge must be falling or rising, not $edge"
-    }
-    set sign [expr {$edge eq "falling" ? -1.0 : 1.0}]
-    set count 0
-    set fired 0
-    foreach v $gate supply $vin {
-        set now [expr {$sign * ($v - 0.5 * $supply) > 0}]
-        if {$now && !$fired} {
-            incr count
-        }
-        set fired $now
-    }
-    return $count
-}

@@ -11,7 +11,6 @@
 .include hazwake_dis.spice
 .include hazwake_psw.spice
 .include hazwake_comp.spice
-.include hazwake_win.spice
 
 * The loop breaks are brought out as ports, so the loop and limit benches open
 * them on this same netlist: DIVTOP is the divider top, SAB_DRV and SLIM_DRV the
@@ -34,16 +33,13 @@ xls_cl capless_ls VDD VIN GND cl_hv cl_hvb hazwake_ls
 * bias and regulation loop
 xbias IBIAS VIN GND en_hv en_hvb vbp hazwake_bias
 xea VIN GND VREF fb eao vbp IBIAS gate sab_gate SAB_EA en_hvb comp cl_hv cl_hvb hazwake_ea
-xdrv VIN gate eao v_cs en_hv GND boost_b pull gb pd_bias hazwake_drv
+xdrv VIN gate eao v_cs en_hv GND hazwake_drv
 xpass VIN gate sab_gate VOUT vcas SAB_DRV SLIM_DRV hazwake_pass
 xilim VIN GND SLIM_IN v_cs vbp IBIAS lim_hvb en_hvb vcas hazwake_ilim
 xdiv DIVTOP pg fb GND hazwake_div
 
 * capless compensation, switched out while cl_hv is low
 xcomp gate VOUT comp v_cs cl_hv cl_hvb en_hvb VIN GND hazwake_comp
-
-* capless window around the setpoint, boost and pull-down in the driver
-xwin fb VREF vbp VIN GND cl_hv cl_hvb lim_hv boost_b pull gate gb VOUT pd_bias hazwake_win
 
 * output good, discharge and wake bleed
 xpgood pg VREF vbp VIN VDD GND en_hv en_hvb pgood_lv hazwake_pgood

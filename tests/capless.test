@@ -335,35 +335,12 @@ test ringing-flat {an output that does not move fails} -body {
 
 # ringing post script
 
-# Each case is a ratio, or a ratio with the boost's and the pull-down's rest
-# currents in nA (1 nA each if left out). The boost's current is negative,
-# the pull-down's alternates in sign from one point to the next, and both
-# are some microamperes up to 0.148 us and from 1.052 us, outside the window.
-proc rest_currents {times boost pull} {
-    set boost_values {}
-    set pull_values {}
-    set sign 1.0
-    foreach t $times {
-        if {$t < 0.149e-6 || $t > 1.051e-6} {
-            lappend boost_values -5e-6
-            lappend pull_values 2e-6
-        } else {
-            lappend boost_values [expr {-$boost * 1e-9}]
-            lappend pull_values [expr {$sign * $pull * 1e-9}]
-        }
-        set sign [expr {-$sign}]
-    }
-    list $boost_values $pull_values
-}
-
-proc ringing_folder {name cases} {
+proc ringing_folder {name ratios} {
     set path [folder $name]
     set k 0
-    foreach case $cases {
+    foreach ratio $ratios {
         incr k
-        lassign [concat $case 1 1] ratio boost pull
-        write_table [file join $path ringing_$k.dat] {time v(vout) i_boost i_pull} \
-            [list $::ring_times [ring $::ring_times $ratio] {*}[rest_currents $::ring_times $boost $pull]]
+        write_table [file join $path ringing_$k.dat] {time v(vout)} [list $::ring_times [ring $::ring_times $ratio]]
     }
     return $path
 }
@@ -380,26 +357,6 @@ test post-ringing-first {the worst case's first lobe is printed in mV with its s
     regexp -line {^ringing_first_mv = (\S+)$} $output -> first
     list [regexp -line {^ringing_case = 2$} $output] [near $first -3.46 0.02]
 } -result {1 ok}
-
-test post-ringing-rest {each case's rest currents and the larger worst, in each order} -body {
-    set first [post post_ringing.tcl [ringing_folder rest_low_high {{0.2 12 40} {0.45 30 7}}] {2 1u}]
-    set second [post post_ringing.tcl [ringing_folder rest_high_low {{0.45 30 7} {0.2 12 40}}] {2 1u}]
-    set boost_first [post post_ringing.tcl [ringing_folder rest_boost {{0.2 12 4} {0.45 30 7}}] {2 1u}]
-    lmap result [list $first $second $boost_first] {
-        list [lindex $result 0] [regexp -all -inline -line {^(?:boost|pull|window)_rest\w* = .*$} [lindex $result 1]]
-    }
-} -result {{0 {{boost_rest_na = 12} {pull_rest_na = 40} {boost_rest_na = 30} {pull_rest_na = 7}\
-{boost_rest_max_na = 30} {pull_rest_max_na = 40} {window_rest_na = 40} {window_rest_case = 1}}}\
-{0 {{boost_rest_na = 30} {pull_rest_na = 7} {boost_rest_na = 12} {pull_rest_na = 40}\
-{boost_rest_max_na = 30} {pull_rest_max_na = 40} {window_rest_na = 40} {window_rest_case = 2}}}\
-{0 {{boost_rest_na = 12} {pull_rest_na = 4} {boost_rest_na = 30} {pull_rest_na = 7}\
-{boost_rest_max_na = 30} {pull_rest_max_na = 7} {window_rest_na = 30} {window_rest_case = 2}}}}
-
-test post-ringing-no-current {a run without the window's currents fails} -body {
-    set path [folder ringing_no_current]
-    write_table [file join $path ringing_1.dat] {time v(vout)} [list $ring_times [ring $ring_times 0.2]]
-    post post_ringing.tcl $path {1 1u}
-} -match glob -result {1 {Error: *ringing_1.dat has no column i_boost*}}
 
 test post-ringing-missing {a missing case fails} -body {
     post post_ringing.tcl [ringing_folder ringing_short {0.2 0.3}] {3 1u}
@@ -419,51 +376,6 @@ test post-ringing-garbled {a garbled line fails} -body {
 test post-ringing-usage {a missing step time fails} -body {
     post post_ringing.tcl [folder ringing_usage] {2}
 } -result {1 {Error: usage: post_ringing.tcl CASE_COUNT STEP_TIME}}
-
-# window currents at rest and firings
-
-test rest-current {mean magnitude inside the window only, of either sign} -body {
-    lassign [rest_currents $ring_times 12 40] boost pull
-    list [near [capless::rest_current $ring_times $boost 0.2e-6 1e-6] 12e-9 1e-13] \
-        [near [capless::rest_current $ring_times $pull 0.2e-6 1e-6] 40e-9 1e-13] \
-        [near [capless::rest_current $ring_times $pull 0.1e-6 1e-6] [expr {(0.048 * 2e-6 + 0.002 * 1.02e-6 + 0.85 * 40e-9) / 0.9}] 1e-13]
-} -result {ok ok ok}
-
-test rest-current-outside {a window outside the run fails} -body {
-    capless::rest_current $ring_times [lrepeat [llength $ring_times] 1e-9] 0.2e-6 20e-6
-} -returnCodes error -result {rest_current: the window 0.2e-6 to 20e-6 s is not inside the run}
-
-# switch gates at 1.8 V over a run of 1 us: three falls through 0.9 V, one
-# of them 20 ns long, and a dip to 1 V that does not count; high at both ends
-set gate_times [timeline 5e-9 1e-6]
-set gate_boost [pwl {0 1.8 100e-9 1.8 105e-9 0 300e-9 0 305e-9 1.8 400e-9 1.8 405e-9 1.0 410e-9 1.8
-    500e-9 1.8 505e-9 0 525e-9 0 530e-9 1.8 700e-9 1.8 705e-9 0 800e-9 0 805e-9 1.8 1 1.8} $gate_times]
-set gate_vin [lrepeat [llength $gate_times] 1.8]
-
-test firings {falls of the boost gate and rises of the pull-down gate through VIN/2} -body {
-    set pull [lmap v $gate_boost {expr {1.8 - $v}}]
-    list [capless::firings $gate_times $gate_boost $gate_vin falling] \
-        [capless::firings $gate_times $pull $gate_vin rising] \
-        [capless::firings $gate_times $gate_boost $gate_vin rising] \
-        [capless::firings $gate_times [lrepeat [llength $gate_times] 1.8] $gate_vin falling]
-} -result {3 3 4 0}
-
-test firings-start {a gate past the threshold at the start is one firing} -body {
-    set low [pwl {0 0 200e-9 0 205e-9 1.8 1 1.8} $gate_times]
-    list [capless::firings $gate_times $low $gate_vin falling] \
-        [capless::firings $gate_times $low $gate_vin rising]
-} -result {1 1}
-
-test firings-vin {the threshold follows VIN} -body {
-    set sag [pwl {0 1.8 500e-9 1.8 505e-9 1.0 1 1.0} $gate_times]
-    list [capless::firings $gate_times $sag $gate_vin falling] \
-        [capless::firings $gate_times $sag [lrepeat [llength $gate_times] 3.3] falling] \
-        [capless::firings $gate_times $sag [lrepeat [llength $gate_times] 1.0] falling]
-} -result {0 1 0}
-
-test firings-edge {an unknown edge fails} -body {
-    capless::firings $gate_times $gate_boost $gate_vin both
-} -returnCodes error -result {firings: edge must be falling or rising, not both}
 
 # capless load step and back, READY through it
 

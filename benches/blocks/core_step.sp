@@ -23,7 +23,7 @@ vlimb lim_hvb 0 pwl(0 {vdd} {tlim} {vdd} {tlim+2n} 0)
 
 xbias vbn vin 0 en_hv en_hvb vbp hazwake_bias
 xpass vin gate sab_gate vout vcas sab slim hazwake_pass
-xdrv vin gate eao v_cs en_hv 0 vin 0 gate 0 hazwake_drv
+xdrv vin gate eao v_cs en_hv 0 hazwake_drv
 xea vin 0 vref fb eao vbp vbn gate sab_gate sab en_hvb comp 0 vin hazwake_ea
 xilim vin 0 slim v_cs vbp vbn lim_hvb en_hvb vcas hazwake_ilim
 xdiv vout pg fb 0 hazwake_div
