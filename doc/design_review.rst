@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), and the review of the second revision, after the first landing, raised D1 to D5 from its measurements and E1 to E5 from a reviewer. The third revision added the capacitor-less option, and its review raised F1 to F5. The status of each is that of the sign-off run named in the README, at the three corners, unless it says otherwise.
+The design review of the plan raised findings R1 to R10, listed below with the fix that the plan took and the test or run of this project that covers each. A second reading of the plan raised five more cases (C1 to C5), and the review of the second revision, after the first landing, raised D1 to D5 from its measurements and E1 to E5 from a reviewer. The third revision added the capacitor-less option, and its review raised F1 to F5. The fourth revision planned the capless mode's large-signal control, and its review raised G1 to G5. The status of each is that of the sign-off run named in the README, at the three corners, unless it says otherwise.
 
 Findings on the first plan
 --------------------------
@@ -232,3 +232,50 @@ Findings on the capacitor-less option
      - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
      - clean-clone CI run with its timing table in the CI timing note
      - Not met: the clean-clone run at 45f004c took 36 min 3 s (rows 1453 s, faults 438 s). The isolation bench had to go back to the default integration order, which made the planted fault psw_ready_on_en about four times slower. See the note on CI timing.
+
+Findings on the large-signal capless mode
+-----------------------------------------
+
+The plan answered G1 to G5 with a window around the setpoint (a diode boost above it, a pull-down of GATE below it) and an ordered disable. The window was built in transistors and removed after twelve recorded attempts, because it kept the light-load loop cycling after small load steps and left the capless ac benches without an operating point (see the note on the capless window). A 15 uA minimum load in the capless mode stays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - G1
+     - high
+     - Capless, VIN 1.8 to 3.3 V in 1 us at 1 mA: Cm holds GATE to VOUT, and only the driver's diode load pulls GATE up, so VOUT rises with VIN.
+     - The window's boost was tried and removed. The plan's next step, a buffer between the driver and the pass gate with Cm moved to EAO, was not attempted.
+     - line bench at 0, 1 and 20 mA (capless_line)
+     - @G1@
+   * - G2
+     - high
+     - Capless wake-up at no load: VOUT overshoots at the end of the ramp and returns over tens of microseconds, so READY rose before VOUT was within 1% at ff_hot.
+     - A 15 uA minimum load in the capless mode (hazwake_dis), which raises the driver's diode current about fivefold at no load.
+     - wake bench with CAPLESS high and no load, 50 and 200 pF (capless_wake_peak_no_load, capless_ready_no_load)
+     - @G2@
+   * - G3
+     - medium
+     - The slope detector's threshold was a 0.1 uA difference of mirrored currents, with no rest margin at VIN 3.3 V.
+     - The detector was dropped in the plan. The window that replaced it compared FB with VREF through offsets built into its pairs (+30.5 and -50.9 mV as VOUT at tt) and never fired at rest in a 50 us hold at nine loads, but it was removed for the reasons above, so no detector or comparator is left to rest.
+     - window block bench and hold bench (removed with the window); their figures are in the note on the capless window
+     - Closed with the window's removal: nothing in the design can fire at rest.
+   * - G4
+     - high
+     - Capless ringing at 0 to 100 uA with 200 pF: the dip is unchanged by a slope detector, and the second lobe exceeds half the first.
+     - The window's error-driven actions were tried. At 200 pF and no load the boost fired on every lobe and the loop cycled for the whole run, so the window was removed.
+     - ringing bench at nine loads, 50 and 200 pF (capless_ringing)
+     - @G4@
+   * - G5
+     - medium
+     - capless_overshoot at ss_cold: a detector acting only after VOUT has risen 40 to 110 mV.
+     - The window's comparators fired within 49 ns at 20 mV of overdrive (tt), but the release to no load still overshot by about 212 mV, because the window had to stay off above about 0.5 mA of pass current, where the release builds up. Removed with the window.
+     - step bench (capless_overshoot) and release bench (capless_release, capless_release_settle, capless_load_on)
+     - @G5@
+

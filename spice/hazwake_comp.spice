@@ -47,6 +47,12 @@ xgnd cc_b CL_HVB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ grounds Cc in the 1 uF
 xccl V_CS ccl cap_cmim w=36u l=36u $ about 2 pF, as the limit's own
 xswl ccl CL_HV GND GND sg13_hv_nmos w=2u l=0.45u ng=1 $ on with CL_HV at VIN
 
+* minimum load in the capless mode
+* About 15 uA, so the driver's diode runs near 120 nA at no load and can pull
+* GATE up after a wake-up without load.
+xrml VOUT ml GND rppd w=0.5u l=150u $ about 80 kohm
+xswml ml CL_HV GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ on with CL_HV at VIN
+
 cw_m m GND 20f
 cw_off_s off_s GND 2f
 cw_pu_gate pu_gate GND 3f

@@ -17,12 +17,6 @@ xswlim nlim LIM_HVB ncl GND sg13_hv_nmos w=20u l=0.45u ng=4
 * step on 100 pF, which lifts VOUT out of its band.
 xswcl ncl CL_HVB GND GND sg13_hv_nmos w=40u l=0.45u ng=8 $ twice xswlim, so the 1 uF bleed stays near its current
 
-* minimum load of the capless mode
-* About 15 uA, so the driver's diode runs near 120 nA at no load and can pull
-* GATE up after a wake-up without load.
-xswml VOUT CL_HVB nml VOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ on while cl_hvb is low
-xrml nml GND GND rppd w=0.5u l=150u $ about 80 kohm
-
 * wire loads
 * route from the resistor to the wide switch
 cw_ndis ndis GND 20f

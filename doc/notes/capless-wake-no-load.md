@@ -13,4 +13,8 @@ capless_wake_peak_no_load and capless_ready_no_load run the wake bench with CAPL
 
 READY rises 18.25 us after EN in every case. capless_wake_peak_no_load (at most 1.26 V) fails at tt with 50 pF and at ff_hot with both capacitances. Where VOUT still moves by more than 1 mV over the last 10 us, the wake post script reports that it has not settled and gives no READY margin, so capless_ready_no_load is measured only at ss_cold with 50 pF. When READY rises, VOUT at ff_hot is still 1.6% over its value at the end of the run and falling, against the rule that READY never rises before VOUT is within 1%, and at tt with 50 pF it is 1.5% over.
 
-The cause is that of the line step. VOUT overshoots at the end of the ramp, and at no load the pass carries only the divider's 9 uA, so the driver's diode load, which alone pulls GATE up against Cm, runs at about 50 nA and VOUT comes down over tens of microseconds. The highest VOUT and its slow return wait for the boost of the diode load above the setpoint window.
+The cause is that of the line step. VOUT overshoots at the end of the ramp, and at no load the pass carries only the divider's 9 uA, so the driver's diode load, which alone pulls GATE up against Cm, runs at about 50 nA and VOUT comes down over tens of microseconds.
+
+## Minimum load
+
+hazwake_dis now draws about 15 uA from VOUT in the capless mode (an rppd of about 80 kohm through a PMOS switch on cl_hvb), so the pass carries about 25 uA at no load and the driver's diode about 120 nA. The window around the setpoint, which the plan gave this case, was removed (see the note on the capless window). With the minimum load and no window, the same runs at ff_hot give a highest VOUT of 1.2093 V with 50 pF and 1.2363 V with 200 pF, and READY 14.66 us and 10.19 us after VOUT is within 1% for good (`signoff sim signoff/hazwake_ldo.toml wake --corner ff_hot --at capless=1 --at cout=50p,200p --at rload=1e9`, commit 69c0eb2's cells, schematic with the extracted pass array). The same runs on a copy without the minimum load report that VOUT has not settled at the end of the run in both cases. The other corners are in the sign-off run named in the README. The minimum load raises the capless quiescent current by about 15 uA.
