@@ -3,7 +3,8 @@ hazwake_ldo supplies ramping with EN low, in both orders
 .include ../build/hazwake_seq.spice
 .param vlogic=1.2 tvin=1u tvdd=50u capless=0
 
-* VIN and VDD ramp in 10 us, in the order the parameters give
+* VIN and VDD ramp in 10 us, in the order the parameters give; the run ends
+* 15 us after the later ramp
 vvin vin_s 0 pwl(0 0 {tvin} 0 {tvin+10u} {vdd})
 rvin vin_s vin 0.1
 vvdd vdd_s 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vlogic})
@@ -39,9 +40,9 @@ foreach order vin_first vdd_first
     alterparam tvdd = 1u
     reset
   end
-  tran 100n 100u
-  meas tran vout_peak max v(vout) from=0 to=100u
-  meas tran en_hv_peak max v(xdut.xcore.en_hv) from=0 to=100u
+  tran 100n 75u
+  meas tran vout_peak max v(vout) from=0 to=75u
+  meas tran en_hv_peak max v(xdut.xcore.en_hv) from=0 to=75u
   let vout_mv = vout_peak*1e3
   print vout_mv en_hv_peak
 end

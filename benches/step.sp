@@ -8,7 +8,7 @@ hazwake_ldo undershoot for a 1 mA to 20 mA load step with a 1 us edge, and back 
 * normal limit level
 * In the 1 uF mode the run starts enabled from the operating point with the
 * clock held. In the capless mode EN rises at 1 us and the clock runs, so the
-* sequencer is reset and raises READY, 19.25 us, before the step at 40 us.
+* sequencer is reset and raises READY, at 20.25 us, before the step at 26 us.
 .if (capless > 0.5)
 ven en_s 0 pwl(0 0 1u 0 1.01u {vlogic})
 vclk clk_s 0 pulse(0 {vlogic} 0.5u 2n 2n 0.5u 1u)
@@ -30,10 +30,10 @@ vdiv vout divtop 0
 cready ready 0 20f
 crel rel_seq 0 5f
 .if (capless > 0.5)
-iload vout 0 pwl(0 1m 40u 1m 41u 20m 60u 20m 61u 1m)
-.csparam tstop=80u
-.csparam tstep=40u
-.csparam tcheck=39u
+iload vout 0 pwl(0 1m 26u 1m 27u 20m 36u 20m 37u 1m)
+.csparam tstop=50u
+.csparam tstep=26u
+.csparam tcheck=25u
 .else
 iload vout 0 pwl(0 1m 20u 1m 21u 20m)
 .csparam tstop=60u

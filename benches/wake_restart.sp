@@ -26,7 +26,7 @@ vpar_restart par_restart 0 {ten+tlow+1u}
 
 .control
 save v(en) v(vout) v(ready) i(vvin) v(vin) v(xdut.xcore.lim_hv) v(par_restart)
-tran 100n 130u
+tran 100n 115u
 let restart = v(par_restart)[0]
 let restart_end = restart + 60u
 
@@ -35,7 +35,7 @@ let restart_end = restart + 60u
 let lim_hv_peak = -1
 let vin_end = -1
 meas tran lim_hv_peak max v(xdut.xcore.lim_hv) from=$&restart to=$&restart_end
-meas tran vin_end avg v(vin) from=120u to=130u
+meas tran vin_end avg v(vin) from=105u to=115u
 if lim_hv_peak < 0 or vin_end < 0
   echo "Error: a measure failed"
   quit 1

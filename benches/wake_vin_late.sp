@@ -3,9 +3,9 @@ hazwake_ldo wake-up at 1 mA with VIN 100 us after EN
 .include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k vlogic=1.2 capless=0
 
-* the run stops 25 us after READY, or at 230 us
+* the run stops 12 us after READY, or at 230 us
 .csparam tstop=230u
-.csparam settle=25u
+.csparam settle=12u
 .csparam ready_level={vlogic/2}
 
 * VIN ramps in 10 us, 100 us after EN, the rest as in the common supplies

@@ -1,6 +1,22 @@
 # CI run timing
 
-The last clean-clone run of `.ci/run`, at commit 45f004c with an empty HOME on 8 cores, took 36 min 3 s, over the 30 minutes set for CI. The sign-off of hazwake_ldo took 1453 s for its rows and 438 s for its four planted faults. The capless mode added 43 runs (ringing, step, loop, wake, short, limit, quiescent, power-down, psrr and comp_rm with CAPLESS high). signoff starts runs in the order of the rows, so the capless step and ringing rows, the longest of the mode, come first among the project's rows. The 1 uF wake runs stop at 120 us, the VIN-late wake at 230 us and the restart at 130 us, and the capless step comes at 40 us, each with the same figures at tt. The faults take longer than before because the isolation bench is back on the default integration order (see below), and psw_ready_on_en runs it at three corners.
+## Runs cut for the capless rows
+
+The capless mode's line, release and disable benches, and the wake-up at no load with 50 and 200 pF, raised the sign-off of hazwake_ldo to 9681 CPU-s (161 CPU-minutes) in 21 min 20 s of wall time on 8 cores (`signoff run signoff/hazwake_ldo.toml` at commit 69c0eb2, with a few other runs on the machine at its start), over the 150 CPU-minutes allowed to the whole of .ci/run. Five runs were made shorter, each keeping its corners and cases. The capless wake-up cases keep their 40 us, because at 34 us VOUT at ss_cold with no load still moved by more than 1 mV over the last 10 us, so the wake post script found it unsettled.
+
+| Bench | Before | After | Figures at tt, before and after |
+|---|---|---|---|
+| wake, 1 uF cases, and the model bench's wake-up | stop 25 us after READY | stop 12 us after READY | wake-up 36.759 and 36.777 us, READY margin 39.492 and 39.474 us, peak VIN current 36.860 and 36.858 mA |
+| wake_vin_late | stop 25 us after READY | stop 12 us after READY | READY margin 32.708 and 32.646 us, peak VIN current 52.000 mA in both |
+| wake_restart | 130 us | 115 us | wake-up 19.499 and 19.512 us, READY margin 54.752 and 54.740 us |
+| powerup | 100 us for each supply order | 75 us, 15 us after the later ramp | VOUT at most 0.0018 mV in both |
+| step, capless case | step at 40 us, back at 60 us, 80 us run | step at 26 us, back at 36 us, 50 us run | undershoot 24.73 and 24.67 mV, overshoot 113.20 and 113.27 mV |
+
+The settled VOUT of a 1 uF wake-up is now the mean over 2 to 12 us after READY, where VOUT has been within its band for about 30 us. Each "after" figure is from `signoff sim` of that bench at tt (schematic, extracted pass array).
+
+## Run at commit 45f004c
+
+The last clean-clone run of `.ci/run` before the capless rows, at commit 45f004c with an empty HOME on 8 cores, took 36 min 3 s, over the 30 minutes set for CI. The sign-off of hazwake_ldo took 1453 s for its rows and 438 s for its four planted faults. The capless mode added 43 runs (ringing, step, loop, wake, short, limit, quiescent, power-down, psrr and comp_rm with CAPLESS high). signoff starts runs in the order of the rows, so the capless step and ringing rows, the longest of the mode, come first among the project's rows. The 1 uF wake runs stop at 120 us, the VIN-late wake at 230 us and the restart at 130 us, and the capless step comes at 40 us, each with the same figures at tt. The faults take longer than before because the isolation bench is back on the default integration order (see below), and psw_ready_on_en runs it at three corners.
 
 A run at commit da10f3d, before the last of these cuts, took 34 min 39 s with 1709 s for the rows. The older table below is from the run at commit a74a5e0.
 
