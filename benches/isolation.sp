@@ -26,15 +26,15 @@ cready ready 0 20f
 
 .control
 save v(vin_s) v(vdd_s) v(ready) v(xdut.xcore.lim_hv) v(xdut.xcore.rel_core) v(xdut.xcore.rdy_core)
-tran 10n 5u
+tran 10n 3u
 let ready_peak = -1e30
 let lim_hv_peak = -1e30
 let rel_core_peak = -1e30
 let rdy_core_peak = -1e30
-meas tran ready_peak max v(ready) from=0 to=5u
-meas tran lim_hv_peak max v(xdut.xcore.lim_hv) from=0 to=5u
-meas tran rel_core_peak max v(xdut.xcore.rel_core) from=0 to=5u
-meas tran rdy_core_peak max v(xdut.xcore.rdy_core) from=0 to=5u
+meas tran ready_peak max v(ready) from=0 to=3u
+meas tran lim_hv_peak max v(xdut.xcore.lim_hv) from=0 to=3u
+meas tran rel_core_peak max v(xdut.xcore.rel_core) from=0 to=3u
+meas tran rdy_core_peak max v(xdut.xcore.rdy_core) from=0 to=3u
 if ready_peak = -1e30 | lim_hv_peak = -1e30 | rel_core_peak = -1e30 | rdy_core_peak = -1e30
   echo "Error: a measure failed"
   quit 1

@@ -2,7 +2,7 @@
 
 ## Runs cut for the capless rows
 
-The capless mode's line, release and disable benches, and the wake-up at no load with 50 and 200 pF, raised the sign-off of hazwake_ldo to 9681 CPU-s (161 CPU-minutes) in 21 min 20 s of wall time on 8 cores (`signoff run signoff/hazwake_ldo.toml` at commit 69c0eb2, with a few other runs on the machine at its start), over the 150 CPU-minutes allowed to the whole of .ci/run. Five runs were made shorter, each keeping its corners and cases. The capless wake-up cases keep their 40 us, because at 34 us VOUT at ss_cold with no load still moved by more than 1 mV over the last 10 us, so the wake post script found it unsettled.
+The capless mode's line, release and disable benches, and the wake-up at no load with 50 and 200 pF, raised the sign-off of hazwake_ldo to 9681 CPU-s (161 CPU-minutes) in 21 min 20 s of wall time on 8 cores (`signoff run signoff/hazwake_ldo.toml` at commit 69c0eb2, with a few other runs on the machine at its start), over the 150 CPU-minutes allowed to the whole of .ci/run. Seven runs were made shorter, each keeping its corners and cases. The capless wake-up cases keep their 40 us, because at 34 us VOUT at ss_cold with no load still moved by more than 1 mV over the last 10 us, so the wake post script found it unsettled.
 
 | Bench | Before | After | Figures at tt, before and after |
 |---|---|---|---|
@@ -11,6 +11,8 @@ The capless mode's line, release and disable benches, and the wake-up at no load
 | wake_restart | 130 us | 115 us | wake-up 19.499 and 19.512 us, READY margin 54.752 and 54.740 us |
 | powerup | 100 us for each supply order | 75 us, 15 us after the later ramp | VOUT at most 0.0018 mV in both |
 | step, capless case | step at 40 us, back at 60 us, 80 us run | step at 26 us, back at 36 us, 50 us run | undershoot 24.73 and 24.67 mV, overshoot 113.20 and 113.27 mV |
+| ringing | largest step a two-thousandth of the window after the step | a thousandth | largest ratio 0.671 and 0.672 with 50 pF, 1.836 and 1.831 with 200 pF; 168.7 CPU-s after for both capacitances |
+| isolation | 5 us | 3 us, since every peak falls within 0.1 us of EN at 1 us | READY peak 0.0011128 and 0.0011121 % of VDD; 185.5 CPU-s after |
 
 The settled VOUT of a 1 uF wake-up is now the mean over 2 to 12 us after READY, where VOUT has been within its band for about 30 us. Each "after" figure is from `signoff sim` of that bench at tt (schematic, extracted pass array).
 
