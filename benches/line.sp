@@ -44,7 +44,7 @@ iload vout 0 {iload}
 .csparam load={iload}
 
 .control
-save v(vout) i(vdiv) i(vvin) i(vcap)
+save v(vout) v(vin) i(vdiv) i(vvin) i(vcap)
 run
 
 * the run must start in regulation, the output capacitor idle
@@ -61,6 +61,6 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata case.dat v(vout)
+wrdata case.dat v(vout) v(vin)
 .endc
 .end

@@ -25,7 +25,7 @@ crel rel_seq 0 5f
 * The step comes 1 us into the run. The window after it is the case's: the
 * crossover falls to some 25 kHz at no load, so light loads need longer.
 iload vout 0 pwl(0 {iload} 1u {iload} 1.02u {iload + 100u})
-.tran 5n {1u + window} 0 {window/1000}
+.tran 5n {1u + window} 0 {window > 5u ? window/1000 : window/2000}
 
 .control
 save v(vout) i(vdiv) i(vvin) i(vcap)

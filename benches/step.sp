@@ -36,7 +36,7 @@ iload vout 0 pwl(0 1m 26u 1m 27u 20m 36u 20m 37u 1m)
 .csparam tcheck=25u
 .else
 iload vout 0 pwl(0 1m 20u 1m 21u 20m)
-.csparam tstop=60u
+.csparam tstop=45u
 .csparam tstep=20u
 .csparam tcheck=0
 .endif

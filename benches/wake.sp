@@ -3,11 +3,12 @@ hazwake_ldo wake-up with the sequencer clocked, 1 mA unless the load is changed
 .include ../spice/hazwake_seq_event.spice
 .param ten=2.25u rload=1.2k clock=1 vlogic=1.2 capless=0 cout=1u
 
-* A 1 uF run stops 12 us after its own READY, or at tstop, the latest
-* (READY 88 us after EN at 20 mA). Capless runs end at tstop.
+* A 1 uF run stops 12 us after its own READY, 25 us at no load, where VOUT
+* still creeps up by about 0.15 mV/us at READY, or at tstop, the latest (READY
+* 88 us after EN at 20 mA). Capless runs end at tstop.
 .param tstop={capless > 0.5 ? 40u : 120u}
 .csparam tstop={tstop}
-.csparam settle={capless > 0.5 ? 0 : 12u}
+.csparam settle={capless > 0.5 ? 0 : (rload > 1e6 ? 25u : 12u)}
 .csparam ready_level={vlogic/2}
 
 .include supplies.sp

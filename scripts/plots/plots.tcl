@@ -72,6 +72,14 @@ proc jobs {figure} {
 
 # scheduler
 
+# signoff sim exits 1 when a row is missed; these runs draw their curves all
+# the same, once signoff has finished them
+set misses_allowed {capless_line_tt capless_release_tt}
+
+proc finished {name} {
+    regexp -line {^Not a sign-off\.} [read_text [file join $::out $name.log]]
+}
+
 proc launch {} {
     while {[dict size $::running] < $::slots && [llength $::queue]} {
         set ::queue [lassign $::queue job]
@@ -97,7 +105,7 @@ proc collect {name channel log} {
     close $log
     fconfigure $channel -blocking 1
     set seconds [expr {[clock seconds] - [dict get $::started $name]}]
-    if {[catch {close $channel}]} {
+    if {[catch {close $channel}] && !($name in $::misses_allowed && [finished $name])} {
         dict set ::status $name failed
         puts "$name failed after $seconds s, see $::out/$name.log"
     } else {
