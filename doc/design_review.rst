@@ -207,13 +207,13 @@ Findings on the capacitor-less option
      - A capacitor from VOUT into the amplifier's mirror alone closes a local loop (EAO, GATE, VOUT, the capacitor, the mirror) with a gain near 580 at 20 mA and three poles inside it. Its closed-loop poles lie in the right half plane, and the main break at VOUT does not open it, so the loop bench looks fine while the circuit oscillates.
      - hazwake_comp: a Miller capacitor with a nulling resistor across the pass (Cm from GATE, Rm with its PMOS switch to VOUT), and a small capacitor through a resistor into the mirror's diode node (COMP).
      - capless loop bench at nine loads with 50 and 200 pF (capless_phase_margin); capless_ringing, a 100 uA step with a 20 ns edge at each load, each peak under half the one before
-     - Partly met: capless_phase_margin at 50.2 deg or more over the nine loads, both capacitances and three corners. capless_ringing is not met (1.82, 1.59 and 2.22 at 200 pF, worst at 10 uA) after three recorded attempts, and is pending. The note on capless ringing traces it to EAO swinging to the rail after the first overdrive at light load.
+     - Partly met: capless_phase_margin at 63.9 deg or more over the nine loads, both capacitances and three corners. capless_ringing is not met (1.83, 1.63, 2.18 at tt, ss_cold and ff_hot, worst at no load or 10 uA with 200 pF) after three recorded attempts, and is pending. The note on capless ringing traces it to EAO swinging to the rail after the first overdrive at light load.
    * - F2
      - high
      - With no load the gate node's conductance is the driver diode's at a two-hundredth of the pass current, a pole near 0.17 MHz under any useful crossover. A minimum load to raise it costs 150 to 270 uA.
      - With Cm across the pass the gate node is the dominant pole, so its light-load conductance moves only that pole, and no minimum load is needed.
      - capless loop at 0 and 10 uA at every corner; capless_quiescent at tt
-     - Met: the capless loop at 0 and 10 uA keeps 50.2 deg or more at every corner, and capless_quiescent reads 16.7 uA at tt. No minimum load is drawn.
+     - Met: the capless loop keeps 63.9 deg or more at every load and corner. A minimum load of about 15 uA was added later for the wake-up at no load (finding G2), not for the loop, and capless_quiescent reads 32.1 uA at tt with it.
    * - F3
      - high
      - With EN low and CAPLESS high the strap shifter's input stays high, and its bias device draws about 1 uA at ff_hot against the 200 nA power-down row.
@@ -225,18 +225,18 @@ Findings on the capacitor-less option
      - A 100 mV undershoot of the capless step from VOUT at its 3 sigma low end reaches 1.076 V, under the output-good comparator's falling threshold, so READY falls for about ten clocks.
      - capless_undershoot at most 65 mV, and a row that READY stays high through the capless step.
      - capless step at every corner (capless_undershoot, capless_overshoot, capless_ready_held)
-     - Partly met: undershoot 19.2 to 32.1 mV and READY held at 100% of VDD at every corner. capless_overshoot is not met (103.2 to 128.5 mV against 100 mV) after three recorded attempts, and is pending.
+     - Partly met: undershoot 18.9 to 31.8 mV and READY held at 99.999 % of VDD or more at every corner. capless_overshoot is not met (102.3 to 127.4 mV against 100 mV) after three recorded attempts, and is pending.
    * - F5
      - medium
      - The capless additions cost about 2,000 CPU-seconds, so CI would exceed its 30 minutes.
      - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
      - clean-clone CI run with its timing table in the CI timing note
-     - Not met: the clean-clone run at 45f004c took 36 min 3 s (rows 1453 s, faults 438 s). The isolation bench had to go back to the default integration order, which made the planted fault psw_ready_on_en about four times slower. See the note on CI timing.
+     - Met: the clean-clone run of .ci/run at commit 71bb43d took 22 min 17 s and 140.9 CPU-minutes on 8 cores, within the 30 minutes and the 150 CPU-minutes set for it, after the runs listed in the note on CI timing were shortened.
 
 Findings on the large-signal capless mode
 -----------------------------------------
 
-The plan answered G1 to G5 with a window around the setpoint (a diode boost above it, a pull-down of GATE below it) and an ordered disable. The window was built in transistors and removed after twelve recorded attempts, because it kept the light-load loop cycling after small load steps and left the capless ac benches without an operating point (see the note on the capless window). A 15 uA minimum load in the capless mode stays.
+The plan answered G1 to G5 with a window around the setpoint (a diode boost above it, a pull-down of GATE below it) and an ordered disable. The window was built in transistors and removed after twelve recorded attempts, because it kept the light-load loop cycling after small load steps and left the capless ac benches without an operating point (see the note on the capless window). A 15 uA minimum load in the capless mode stays. The ordered disable in hazwake_comp, the plan's answer to the disable case measured beside G1 and G2, meets capless_off_peak and capless_off_current at every corner (highest VOUT 1.2010, 1.2007, 1.2019 V, its level at EN).
 
 .. list-table::
    :header-rows: 1
@@ -253,13 +253,13 @@ The plan answered G1 to G5 with a window around the setpoint (a diode boost abov
      - Capless, VIN 1.8 to 3.3 V in 1 us at 1 mA: Cm holds GATE to VOUT, and only the driver's diode load pulls GATE up, so VOUT rises with VIN.
      - The window's boost was tried and removed. The plan's next step, a buffer between the driver and the pass gate with Cm moved to EAO, was not attempted.
      - line bench at 0, 1 and 20 mA (capless_line)
-     - @G1@
+     - Not met: VOUT rises by 1448.3, 1457.0, 1439.4 mV (tt, ss_cold, ff_hot, worst of 0, 1 and 20 mA) against 100 mV; pending with the best figure of the window (+51.9 mV at no load, tt).
    * - G2
      - high
      - Capless wake-up at no load: VOUT overshoots at the end of the ramp and returns over tens of microseconds, so READY rose before VOUT was within 1% at ff_hot.
      - A 15 uA minimum load in the capless mode (hazwake_dis), which raises the driver's diode current about fivefold at no load.
      - wake bench with CAPLESS high and no load, 50 and 200 pF (capless_wake_peak_no_load, capless_ready_no_load)
-     - @G2@
+     - Met: the highest VOUT is at most 1.2317 V and READY comes at least 9.06 us after VOUT is within 1 % at every corner with 50 and 200 pF.
    * - G3
      - medium
      - The slope detector's threshold was a 0.1 uA difference of mirrored currents, with no rest margin at VIN 3.3 V.
@@ -271,11 +271,11 @@ The plan answered G1 to G5 with a window around the setpoint (a diode boost abov
      - Capless ringing at 0 to 100 uA with 200 pF: the dip is unchanged by a slope detector, and the second lobe exceeds half the first.
      - The window's error-driven actions were tried. At 200 pF and no load the boost fired on every lobe and the loop cycled for the whole run, so the window was removed.
      - ringing bench at nine loads, 50 and 200 pF (capless_ringing)
-     - @G4@
+     - Not met: largest ratio 1.83, 1.63, 2.18 (tt, ss_cold, ff_hot, worse of 50 and 200 pF); pending.
    * - G5
      - medium
      - capless_overshoot at ss_cold: a detector acting only after VOUT has risen 40 to 110 mV.
      - The window's comparators fired within 49 ns at 20 mV of overdrive (tt), but the release to no load still overshot by about 212 mV, because the window had to stay off above about 0.5 mA of pass current, where the release builds up. Removed with the window.
      - step bench (capless_overshoot) and release bench (capless_release, capless_release_settle, capless_load_on)
-     - @G5@
+     - Not met: capless_overshoot 113.3, 102.3, 127.4 mV, capless_release 334.5, 292.3, 380.4 mV, capless_load_on 114.9, 87.9, 146.6 mV (tt, ss_cold, ff_hot), and VOUT never back within 1 % after the release; all pending.
 

@@ -155,8 +155,22 @@ proc datasheet::cell {values} {
     return "[number $low] to [number $high]"
 }
 
-proc datasheet::table {configs {results build/signoff}} {
+# keys NAME:spec:ROW of the pending list
+proc datasheet::pending_rows {path} {
+    if {$path eq ""} {
+        return {}
+    }
+    lmap line [split [read_file $path] \n] {
+        if {![regexp {^(\S+:spec:\S+)\s} $line -> key]} continue
+        set key
+    }
+}
+
+# A row with no value at any corner is written as such only when the pending
+# list holds it; any other row without values fails.
+proc datasheet::table {configs {results build/signoff} {pending ""}} {
     variable corners
+    set open [pending_rows $pending]
     set lines [list \
         "| Row | Figure | Limit | [join $corners { | }] | Source |" \
         "|---|---|---|[string repeat ---| [llength $corners]]---|"]
@@ -167,10 +181,15 @@ proc datasheet::table {configs {results build/signoff}} {
             set cells [lmap corner $corners {
                 cell [expr {[dict exists $values [dict get $row name],$corner] ? [dict get $values [dict get $row name],$corner] : {}}]
             }]
+            set source [source $config $row]
             if {[join $cells ""] eq ""} {
-                error "no value of row [dict get $row name] in $name"
+                if {"$name:spec:[dict get $row name]" ni $open} {
+                    error "no value of row [dict get $row name] in $name"
+                }
+                set cells [lrepeat [llength $corners] none]
+                set source "no value, pending"
             }
-            lappend lines "| [dict get $row name] | [dict get $row figure] | [limit $row] | [join $cells { | }] | [source $config $row] |"
+            lappend lines "| [dict get $row name] | [dict get $row figure] | [limit $row] | [join $cells { | }] | $source |"
         }
     }
     join $lines \n
@@ -196,7 +215,7 @@ if {[info exists argv0] && [file tail $argv0] eq "datasheet_table.tcl"} {
     }
     lassign $argv run path
     if {[catch {
-        set text [datasheet::replace [datasheet::read_file $path] [datasheet::table [lrange $argv 2 end]] $run]
+        set text [datasheet::replace [datasheet::read_file $path] [datasheet::table [lrange $argv 2 end] build/signoff signoff/pending] $run]
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel

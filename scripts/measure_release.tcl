@@ -30,18 +30,24 @@ proc release::check_load {times load t_ramp t_end direction} {
     }
 }
 
+# lowest or highest VOUT from the ramp's start to the end of the run
+proc release::extreme {times vout t_ramp pick} {
+    set value [measure::value_at $times $vout $t_ramp]
+    foreach t $times v $vout {
+        if {$t > $t_ramp} {
+            set value [expr {$pick eq "lowest" ? min($value, $v) : max($value, $v)}]
+        }
+    }
+    return $value
+}
+
 # Undershoot of VOUT below its level before the ramp, from the ramp's start to
 # the end of the run, in mV.
 proc release::load_on {times vout load t_ramp t_end} {
     measure::check_lengths $times $vout $load
     check_load $times $load $t_ramp $t_end on
     set level [level_before $times $vout $t_ramp]
-    set lowest [measure::value_at $times $vout $t_ramp]
-    foreach t $times v $vout {
-        if {$t > $t_ramp} {
-            set lowest [expr {min($lowest, $v)}]
-        }
-    }
+    set lowest [extreme $times $vout $t_ramp lowest]
     dict create level $level undershoot_mv [expr {($level - $lowest) * 1e3}]
 }
 
@@ -53,12 +59,7 @@ proc release::release {times vout load t_ramp t_end no_load {share 0.01}} {
     measure::check_lengths $times $vout $load
     check_load $times $load $t_ramp $t_end off
     set level [level_before $times $vout $t_ramp]
-    set highest [measure::value_at $times $vout $t_ramp]
-    foreach t $times v $vout {
-        if {$t > $t_ramp} {
-            set highest [expr {max($highest, $v)}]
-        }
-    }
+    set highest [extreme $times $vout $t_ramp highest]
 
     set low [expr {(1.0 - $share) * $no_load}]
     set high [expr {(1.0 + $share) * $no_load}]

@@ -34,6 +34,23 @@ test values-missing {a run without values fails} -body {
     datasheet::table [list $cases/demo.toml] $cases/none
 } -returnCodes error -match glob -result {no file *values.csv}
 
+test table-pending {a row without values is written as none only when it is pending} -body {
+    set lines [split [datasheet::table [list $cases/demo.toml] $cases/results_nopsrr $cases/pending_psrr] \n]
+    lindex $lines end
+} -result {| psrr | psrr.psrr_db | at least 40 (stretch) | none | none | none | no value, pending |}
+
+test table-not-pending {a row without values that the pending list does not hold fails} -body {
+    datasheet::table [list $cases/demo.toml] $cases/results_nopsrr $cases/pending_other
+} -returnCodes error -result {no value of row psrr in demo}
+
+test table-no-pending {without a pending list a row without values fails} -body {
+    datasheet::table [list $cases/demo.toml] $cases/results_nopsrr
+} -returnCodes error -result {no value of row psrr in demo}
+
+test pending-missing {a pending list that is not there fails} -body {
+    datasheet::pending_rows $cases/no_such_pending
+} -returnCodes error -match glob -result {*no_such_pending*}
+
 test replace-markers {the table goes between the markers, the rest stays} -body {
     set text "head\n$datasheet::begin\nold\n$datasheet::end\ntail\n"
     datasheet::replace $text "| a |" "the run"

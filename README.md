@@ -27,17 +27,17 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv dev
 
 ## Results
 
-In the clean-clone CI run of `.ci/run` at commit 45f004c (25 December 2026), `signoff run signoff/hazwake_ldo.toml` ended SIGNOFF OPEN: 50 of its 52 row items passed at their corners, and the two that failed, capless_ringing and capless_overshoot, are on the pending list after three recorded attempts each. All four planted faults (two in the circuit, one in the capless compensation and one in the sequencer's RTL) were caught. `signoff run signoff/hazwake_pass.toml` ended SIGNOFF PASS on the drawn pass array: DRC, LVS, extraction, its on-resistance row and the layout fault. So the 1 uF mode is signed off and the capless mode is not. doc/datasheet.md gives every row at each corner with its limit and source, the curves and the model's figures.
+In the clean-clone CI run of `.ci/run` at commit 71bb43d (25 December 2026), `signoff run signoff/hazwake_ldo.toml` ended SIGNOFF OPEN: 56 of its 62 row items passed at their corners, and the six that failed, capless_ringing, capless_overshoot, capless_line, capless_release, capless_release_settle and capless_load_on, are on the pending list after three or more recorded attempts each. All four planted faults (two in the circuit, one in the capless compensation and one in the sequencer's RTL) were caught. `signoff run signoff/hazwake_pass.toml` ended SIGNOFF PASS on the drawn pass array: DRC, LVS, extraction, its on-resistance row and the layout fault. So the 1 uF mode is signed off and the capless mode is not. doc/datasheet.md gives every row at each corner with its limit and source, the curves and the model's figures.
 
 Every bench of hazwake_ldo ran with Magic's extraction of the drawn pass array (capacitance only) in place of its schematic, and the other blocks as schematics with estimated wire loads; signoff's table calls these rows "on the schematic" because the other blocks are. Rows with samples give mean less or plus 3 sigma of the fixed-seed mismatch samples. The main figures of that run, with CAPLESS low and 1 uF:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| wake-up, EN to VOUT within 1 % for good at 1 mA (us) | 36.76 | 35.87 | 42.34 | at most 80 |
+| wake-up, EN to VOUT within 1 % for good at 1 mA (us) | 36.78 | 35.89 | 41.39 | at most 80 |
 | peak VIN current during the wake-up (mA) | 36.9 | 39.1 | 37.1 | at most 60 |
-| model's wake-up against the transistors' (%) | 1.25 | 1.29 | 7.62 | at most 10 |
+| model's wake-up against the transistors' (%) | 1.19 | 1.24 | 5.58 | at most 10 |
 | quiescent VIN current, no load (uA) | 20.2 | | | at most 50 |
-| power-down current, VIN and VDD (nA) | | | 60.3 | at most 200 |
+| power-down current, VIN and VDD (nA) | | | 60.4 | at most 200 |
 | dropout at 20 mA (mV) | | 142.2 | | at most 250 |
 | lowest phase margin of nine loads (deg) | 55.2 | 59.1 | 56.1 | at least 45 |
 | undershoot, 1 to 20 mA in 1 us (mV) | 8.8 | 6.6 | 11.6 | at most 50 |
@@ -47,20 +47,26 @@ With CAPLESS high and 50 to 200 pF on chip, in the same run:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| wake-up at 1 mA, 100 pF (us) | 5.94 | 7.72 | 4.79 | at most 10 |
+| wake-up at 1 mA, 100 pF (us) | 5.94 | 7.73 | 4.79 | at most 10 |
 | highest VOUT during that wake-up (V) | 1.200 | 1.200 | 1.205 | at most 1.26 |
+| highest VOUT of the wake-up at no load, 50 and 200 pF (V) | 1.214 / 1.205 | 1.202 / 1.202 | 1.216 / 1.232 | at most 1.26 |
+| READY less VOUT within 1 % at no load, 50 and 200 pF (us) | 13.60 / 12.95 | 9.37 / 9.06 | 14.04 / 11.12 | at least 0 |
 | EN to READY (us) | 18.25 | 18.25 | 18.25 | at most 25 |
-| lowest phase margin, nine loads, 50 and 200 pF (deg) | 54.3 | 63.3 | 50.2 | at least 45 |
-| undershoot, 1 to 20 mA in 1 us, 100 pF (mV) | 25.0 | 19.2 | 32.1 | at most 65 |
-| overshoot, 20 to 1 mA in 1 us, 100 pF (mV) | 114.2 | 103.2 | 128.5 | at most 100 (not met) |
-| largest ratio of successive ringing peaks, 100 uA step | 1.82 | 1.59 | 2.22 | at most 0.5 (not met) |
+| lowest phase margin, nine loads, 50 and 200 pF (deg) | 72.0 | 64.9 | 63.9 | at least 45 |
+| undershoot, 1 to 20 mA in 1 us, 100 pF (mV) | 24.7 | 18.9 | 31.8 | at most 65 |
+| overshoot, 20 to 1 mA in 1 us, 100 pF (mV) | 113.3 | 102.3 | 127.4 | at most 100 (not met) |
+| largest ratio of successive ringing peaks, 100 uA step | 1.83 | 1.63 | 2.18 | at most 0.5 (not met) |
+| VIN 1.8 to 3.3 V and back in 1 us, largest deviation of VOUT (mV) | 1448.3 | 1457.0 | 1439.4 | at most 100 (not met) |
+| no load to 20 mA in 1 us, undershoot (mV) | 114.9 | 87.9 | 146.6 | at most 100 (not met) |
+| 20 mA to no load in 1 us, overshoot (mV) | 334.5 | 292.3 | 380.4 | at most 100 (not met) |
+| highest VOUT after EN falls at 1 mA (V) | 1.2010 | 1.2007 | 1.2019 | at most 1.26 |
 | limit loop margin, 100 pF (deg) | 57.0 | 82.6 | 52.0 | at least 45 |
-| quiescent VIN current, no load (uA) | 16.7 | | | at most 50 |
-| power-down current with CAPLESS high (nA) | | | 60.9 | at most 200 |
+| quiescent VIN current, no load (uA) | 32.1 | | | at most 50 |
+| power-down current with CAPLESS high (nA) | | | 61.0 | at most 200 |
 
-The capless rows are the project's own, set by the plan's capacitor-less option. The capless mode's design, its plots and the wrong-strap cases are in the datasheet. The ringing and the overshoot come from the class-A gate drive at light load, which pulls GATE up only with the driver diode's current (doc/notes/capless-ringing.md).
+The capless rows are the project's own, set by the plan's capacitor-less option. The capless mode's design, its plots and the wrong-strap cases are in the datasheet. The ringing, the overshoot and the large-signal misses come from the class-A gate drive at light load, which pulls GATE up only with the driver diode's current (doc/notes/capless-ringing.md). A window around the setpoint with a boost of that diode and a pull-down of GATE was built for the large-signal rows and removed after twelve recorded attempts, because it kept the light-load loop cycling and left the capless ac benches without an operating point (doc/notes/capless-window.md). A 15 uA minimum load in the capless mode brought the wake-up at no load into its rows.
 
-The logic bench printed 0 failures in Icarus and Verilator and the reset test 0 unknown outputs, and the routed sequencer had no routing or antenna violations. The power-down current at ff_hot splits into 54.1 nA from VIN and 6.1 nA from VDD (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA. The pass array (6302 um2) read 8.67 Ohm at VSG 1.14 V at ss_cold against the 11.8 Ohm of its own row, and its straps add 99.5 mOhm from VIN to VOUT by the layout script's count from the drawn sizes.
+The logic bench printed 0 failures in Icarus and Verilator and the reset test 0 unknown outputs, and the routed sequencer had no routing or antenna violations. The power-down current at ff_hot splits into 54.3 nA from VIN and 6.1 nA from VDD (the powerdown bench prints the two shares). At tt the accuracy bench without mismatch gives 1.2045 V, 1.2010 V and 1.1982 V at 0, 1 and 20 mA. The pass array (6302 um2) read 8.67 Ohm at VSG 1.14 V at ss_cold against the 11.8 Ohm of its own row, and its straps add 99.5 mOhm from VIN to VOUT by the layout script's count from the drawn sizes.
 
 The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, EN and READY), drawn by `make wake`, and the array in doc/plots/pass_layout.png, drawn by `make pass-plot`. The datasheet's other curves are drawn by `make plots`.
 
@@ -76,11 +82,11 @@ The wake-up at tt is plotted in doc/plots/wake_tt.png (VOUT, GATE, VIN current, 
 - The event view runs one analysis in a process, so the limit and loop benches are command benches (scripts/run_cases.tcl) that run one ngspice for each case. It also sets maxord=2 for every deck that includes it, because ngspice 45 writes past a heap block with maxord=1 and an XSPICE bridge.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout at 20 mA is 142.2 mV against 250 mV, because the driver pulls GATE to about 26 mV at the dropout point, not 0.3 V as the budget assumed.
 - EAO sits at about 0.2 V at ff_hot with no load, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees and VOUT stays within the rows.
-- The model's wake-up agrees with the transistors' within 1.3 % at tt and ss_cold but only within 7.3 % at ff_hot. There the transistors' output overshoots its 1 % band by about 3 mV after the ramp and comes back more slowly than the model's (doc/notes/model-handover.md).
+- The model's wake-up agrees with the transistors' within 1.3 % at tt and ss_cold but only within 5.6 % at ff_hot. There the transistors' output overshoots its 1 % band by about 3 mV after the ramp and comes back more slowly than the model's (doc/notes/model-handover.md). The figure was 7.5 % before the wake-up runs were cut to 12 us after READY; the earlier settled window moved the transistors' wake-up at ff_hot from 42.26 to 41.39 us, with neither the circuit nor the model changed (doc/notes/ci-timing.md).
 - The model's pgood threshold and hysteresis, the VIN at which its bias starts, its discharge resistance and its quiescent current are design values, not block runs, and the logic bench runs the model at its typical figures only.
 - The flow's `make lvs` fails as installed and is not run, and the flow's GDS gets no KLayout DRC or LVS. The flow places and routes the project's own synthesised netlist, and both views of the sequencer are written from its routed netlist.
 - In the capless mode a 100 uA load step at light load rings (capless_ringing), and the step from 20 mA back to 1 mA overshoots by more than 100 mV (capless_overshoot). Both are in the pending list, with the cause in doc/notes/capless-ringing.md.
-- In the capless mode with no load, VOUT can fall only as fast as the driver diode recharges Cm, with a time constant of tens of microseconds, because the pass cannot sink current. The capless wake-up at ff_hot with no load overshoots to 1.234 V and settles slowly, and at ss_cold with no load it takes 10.4 us (doc/notes/capless-wake-tail.md). The capless rows are set at 1 mA.
+- In the capless mode the pass cannot sink current and only the driver's diode pulls GATE up, so at no load and 1 mA a VIN step of 1.5 V in 1 us lifts VOUT by about 1.4 V, a release of the load to none leaves VOUT about 0.3 V high for tens of microseconds, and a step from no load to 20 mA undershoots by up to 147 mV (capless_line, capless_release, capless_release_settle, capless_load_on, all pending). The setpoint window for these cases was removed (doc/notes/capless-window.md), and the plan's next step, a buffer between the driver and the pass gate with Cm moved to EAO, was not attempted. The window's own rows are in the pending list as not built.
 
 ## Pins
 
@@ -97,7 +103,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 36 min 3 s on 8 cores at commit 45f004c, over the 30 minutes set for it; the times are in doc/notes/ci-timing.md.
+`.ci/run` on a clean clone with an empty HOME took 22 min 17 s on 8 cores and 140.9 CPU-minutes at commit 71bb43d, within the 30 minutes and 150 CPU-minutes set for it; the times and the runs shortened for it are in doc/notes/ci-timing.md.
 
 ## Layout of the repository
 

@@ -10,4 +10,4 @@ The line bench (benches/line.sp, bench line) starts from the operating point in 
 | ss_cold | +1461.4, 0.0 | +1394.4, -16.5 | +8.7, -10.4 |
 | ff_hot | +1444.1, 0.0 | +1376.1, -15.8 | +13.7, -11.6 |
 
-capless_line fails at every corner. Cm holds GATE to VOUT, so GATE must carry 50 pF times 1.5 V/us, 75 uA, to follow VIN, and only the driver's diode load pulls it up, with the pass current over 200 (about 5 uA at 1 mA and under 0.1 uA at no load). VOUT therefore rises with VIN almost volt for volt, and at no load it is still up when VIN falls back, so it never falls below its level. At 20 mA the diode carries 100 uA and VOUT stays within 14 mV. The row waits for the boost of the diode load above the setpoint window.
+capless_line fails at every corner. Cm holds GATE to VOUT, so GATE must carry 50 pF times 1.5 V/us, 75 uA, to follow VIN, and only the driver's diode load pulls it up, with the pass current over 200 (about 5 uA at 1 mA and under 0.1 uA at no load). VOUT therefore rises with VIN almost volt for volt, and at no load it is still up when VIN falls back, so it never falls below its level. At 20 mA the diode carries 100 uA and VOUT stays within 14 mV. The boost of the diode load above a setpoint window, which the plan gave this row, was built and removed (see the note on the capless window), so the row stays pending.

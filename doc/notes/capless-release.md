@@ -4,4 +4,12 @@ The release bench (benches/release.sp, bench release) runs two cases with CAPLES
 
 ## Figures
 
-@FIGURES@
+From the clean-clone CI run at commit 71bb43d (schematic with the extracted pass array, without the setpoint window):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| load-on undershoot (mV) | 114.9 | 87.9 | 146.6 |
+| release overshoot (mV) | 334.5 | 292.3 | 380.4 |
+| VOUT 20 us after the release (V) | 1.522 | 1.483 | 1.567 |
+
+The release never comes back into its band, so release_settle_us prints failed at every corner. The figures of the window's attempts are in the note on the capless window; its last form gave a load-on undershoot of 102.7 mV and a release overshoot of 212.0 mV at tt, with VOUT back to 1.208 V 2 us after the ramp and up again near the upper threshold (1.229 V) for the rest of the run.

@@ -84,3 +84,7 @@ The loop bench ran once outside CI at tt with 50 and 200 pF on a copy of commit 
 | 200 pF | -58.3 deg (printed as 301.7), 5.4 MHz | -53.7 deg, 5.6 MHz | 131.9 deg, 2.4 MHz |
 
 With the boost on, the gate node's conductance is that of 30 diode units at a 90 mV overdrive, and the light-load loop has no margin. The boost is only safe as a short action while the upper comparator fires, and the hold bench shows that it never fires at rest.
+
+## The 1 uF mode and the capless loop
+
+Nothing of the window or the minimum load acts with CAPLESS low. In the sign-off run at commit 69c0eb2 the 1 uF mode's lowest phase margin was 55.22 deg at tt (55.22 deg before the window) and its undershoot 8.8, 6.6 and 11.6 mV at tt, ss_cold and ff_hot, as before. The minimum load raised the capless loop's lowest margin over the nine loads and both capacitances from 54.3, 63.3 and 50.2 deg to 71.2, 65.3 and 63.0 deg at tt, ss_cold and ff_hot, because the gate node's conductance at no load grows with the driver's current.

@@ -6,15 +6,22 @@ The capless mode's line, release and disable benches, and the wake-up at no load
 
 | Bench | Before | After | Figures at tt, before and after |
 |---|---|---|---|
-| wake, 1 uF cases, and the model bench's wake-up | stop 25 us after READY | stop 12 us after READY | wake-up 36.759 and 36.777 us, READY margin 39.492 and 39.474 us, peak VIN current 36.860 and 36.858 mA |
+| wake, 1 uF cases with a load, and the model bench's wake-up | stop 25 us after READY | stop 12 us after READY | wake-up 36.759 and 36.777 us, READY margin 39.492 and 39.474 us, peak VIN current 36.860 and 36.858 mA |
 | wake_vin_late | stop 25 us after READY | stop 12 us after READY | READY margin 32.708 and 32.646 us, peak VIN current 52.000 mA in both |
 | wake_restart | 130 us | 115 us | wake-up 19.499 and 19.512 us, READY margin 54.752 and 54.740 us |
 | powerup | 100 us for each supply order | 75 us, 15 us after the later ramp | VOUT at most 0.0018 mV in both |
 | step, capless case | step at 40 us, back at 60 us, 80 us run | step at 26 us, back at 36 us, 50 us run | undershoot 24.73 and 24.67 mV, overshoot 113.20 and 113.27 mV |
-| ringing | largest step a two-thousandth of the window after the step | a thousandth | largest ratio 0.671 and 0.672 with 50 pF, 1.836 and 1.831 with 200 pF; 168.7 CPU-s after for both capacitances |
+| ringing, cases with a window over 5 us (0, 10 and 100 uA) | largest step a two-thousandth of the window after the step | a thousandth | largest ratio 0.671 and 0.672 with 50 pF, 1.836 and 1.831 with 200 pF |
+| step, 1 uF case | 60 us | 45 us | undershoot 8.82 mV in both |
 | isolation | 5 us | 3 us, since every peak falls within 0.1 us of EN at 1 us | READY peak 0.0011128 and 0.0011121 % of VDD; 185.5 CPU-s after |
 
-The settled VOUT of a 1 uF wake-up is now the mean over 2 to 12 us after READY, where VOUT has been within its band for about 30 us. Each "after" figure is from `signoff sim` of that bench at tt (schematic, extracted pass array).
+The settled VOUT of a 1 uF wake-up with a load is now the mean over 2 to 12 us after READY, where VOUT has been within its band for about 30 us. Each "after" figure is from `signoff sim` of that bench at tt (schematic, extracted pass array).
+
+A clean-clone run of .ci/run at commit 18983d0, with every case cut to the "after" column and the ringing cases all at a thousandth, took 23 min 13 s and 145.9 CPU-minutes (8654 s user and 102 s system time), and hazwake_ldo ended SIGNOFF FAIL for two reasons. The 1 uF wake-up at no load stopped 12 us after READY found VOUT still creeping up by about 0.15 mV/us, more than 1 mV over its last 10 us, so the wake post script gave no wake-up time and wake_heavy_ready had no value at the three corners. That case now runs on 25 us after READY, as before, and gives 36.39, 35.51 and 35.86 us of wake-up and 38.86, 38.74 and 39.40 us of READY margin at tt, ss_cold and ff_hot. The ringing case at 20 mA and 200 pF at ss_cold read 2.13 from lobes of half a millivolt with the coarser step, so the four-microsecond windows keep the two-thousandth, which gives 1.628 at ss_cold with 200 pF again, at 10 uA.
+
+The clean-clone run of .ci/run at commit 71bb43d, with the cases as in the table above, took 22 min 17 s of wall time and 140.9 CPU-minutes (8358 s user and 94 s system time) on 8 cores with an empty HOME, and hazwake_ldo ended SIGNOFF OPEN with only pending rows failing (1029 s for its rows and 56 s for its four planted faults). hazwake_pass ended SIGNOFF PASS. At 140.9 CPU-minutes, a machine with 2 cores would need a little over 70 minutes for the simulations.
+
+The earlier settled window moves the 1 uF wake-up at ff_hot, where VOUT still rises slowly after READY: in that run the wake-up read 41.39 us against 42.26 us, and the model's disagreement 5.58 % against 7.53 %. Neither the circuit nor the model changed, so these moves come from the measurement alone.
 
 ## Run at commit 45f004c
 
