@@ -231,7 +231,7 @@ Findings on the capacitor-less option
      - The capless additions cost about 2,000 CPU-seconds, so CI would exceed its 30 minutes.
      - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
      - clean-clone CI run with its timing table in the CI timing note
-     - Met: the clean-clone run of .ci/run at commit 71bb43d took 22 min 17 s and 140.9 CPU-minutes on 8 cores, within the 30 minutes and the 150 CPU-minutes set for it, after the runs listed in the note on CI timing were shortened.
+     - Partly met: after the runs listed in the note on CI timing were shortened, the clean-clone runs of .ci/run at commits 71bb43d and 24e219a took 22 min 17 s and 23 min 57 s on 8 cores, within the 30 minutes, and 140.9 and 151.6 CPU-minutes, at and just over the 150 CPU-minutes set for CI.
 
 Findings on the large-signal capless mode
 -----------------------------------------
@@ -257,7 +257,7 @@ The plan answered G1 to G5 with a window around the setpoint (a diode boost abov
    * - G2
      - high
      - Capless wake-up at no load: VOUT overshoots at the end of the ramp and returns over tens of microseconds, so READY rose before VOUT was within 1% at ff_hot.
-     - A 15 uA minimum load in the capless mode (hazwake_dis), which raises the driver's diode current about fivefold at no load.
+     - A 15 uA minimum load in the capless mode (hazwake_comp), which raises the driver's diode current about fivefold at no load.
      - wake bench with CAPLESS high and no load, 50 and 200 pF (capless_wake_peak_no_load, capless_ready_no_load)
      - Met: the highest VOUT is at most 1.2317 V and READY comes at least 9.06 us after VOUT is within 1 % at every corner with 50 and 200 pF.
    * - G3

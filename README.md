@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv dev
                                                          +-- hazwake_div <-----------------+
                                                              hazwake_dis (EN low, and 1 mA bleed at the inrush level)
  CAPLESS --> hazwake_psw (CAPLESS AND EN) --> hazwake_ls --> cl_hv, cl_hvb --> hazwake_comp (Cm, Rm across the pass;
-             hazwake_psw (while en_seq) --> hazwake_seq counts 16/8     Cc into COMP), hazwake_ea, hazwake_dis
+             hazwake_psw (while en_seq) --> hazwake_seq counts 16/8     Cc into COMP, 15 uA load), hazwake_ea, hazwake_dis
 ```
 
 ## Results
@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 22 min 17 s on 8 cores and 140.9 CPU-minutes at commit 71bb43d, within the 30 minutes and 150 CPU-minutes set for it; the times and the runs shortened for it are in doc/notes/ci-timing.md.
+`.ci/run` on a clean clone with an empty HOME took 22 min 17 s on 8 cores and 140.9 CPU-minutes at commit 71bb43d, and 23 min 57 s and 151.6 CPU-minutes at commit 24e219a, which changed only documents, the datasheet table's script and a measurement script's tidy-up. Both ended with the same verdicts. The wall time is within the 30 minutes set for CI; the CPU time of the same benches moved by 7 % between the two runs with the machine's load and is not within the 150 CPU-minutes with any margin (the second run is over by 1.6 minutes). On 2 cores that is about 76 minutes of simulation, within the 120 minutes at which CI stops. The times and the runs shortened for them are in doc/notes/ci-timing.md.
 
 ## Layout of the repository
 

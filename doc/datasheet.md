@@ -96,7 +96,7 @@ Capless line step at tt: VIN from 1.8 V to 3.3 V in 1 us and back after a hold o
 
 ![capless load steps at tt](plots/capless_release_tt.png)
 
-Capless load steps at tt with 100 pF: no load to 20 mA, and 20 mA to no load, each with a 1 us ramp (`make plot-capless_release` at commit 71bb43d, which runs `signoff sim signoff/hazwake_ldo.toml release --corner tt`; schematic, extracted pass array). After the release VOUT stays about 0.3 V high, because only the diode load's few nanoamperes pull GATE up.
+Capless load steps at tt with 100 pF: no load to 20 mA, and 20 mA to no load, each with a 1 us ramp (`make plot-capless_release` at commit 71bb43d, which runs `signoff sim signoff/hazwake_ldo.toml release --corner tt`; schematic, extracted pass array). After the release VOUT stays about 0.3 V high, because only the diode load's current, about 0.1 uA at no load, pulls GATE up.
 
 ### Wrong strap
 

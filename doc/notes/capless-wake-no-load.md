@@ -17,4 +17,4 @@ The cause is that of the line step. VOUT overshoots at the end of the ramp, and 
 
 ## Minimum load
 
-hazwake_dis now draws about 15 uA from VOUT in the capless mode (an rppd of about 80 kohm through a PMOS switch on cl_hvb), so the pass carries about 25 uA at no load and the driver's diode about 120 nA. The window around the setpoint, which the plan gave this case, was removed (see the note on the capless window). With the minimum load and no window, the same runs at ff_hot give a highest VOUT of 1.2093 V with 50 pF and 1.2363 V with 200 pF, and READY 14.66 us and 10.19 us after VOUT is within 1% for good (`signoff sim signoff/hazwake_ldo.toml wake --corner ff_hot --at capless=1 --at cout=50p,200p --at rload=1e9`, commit 69c0eb2's cells, schematic with the extracted pass array). The same runs on a copy without the minimum load report that VOUT has not settled at the end of the run in both cases. The other corners are in the sign-off run named in the README. The minimum load raises the capless quiescent current by about 15 uA.
+hazwake_comp now draws about 15 uA from VOUT in the capless mode (an rppd of about 80 kohm through an NMOS switch on cl_hv), so the pass carries about 25 uA at no load and the driver's diode about 120 nA. The window around the setpoint, which the plan gave this case, was removed (see the note on the capless window). With the minimum load and no window, the same runs at ff_hot give a highest VOUT of 1.2093 V with 50 pF and 1.2363 V with 200 pF, and READY 14.66 us and 10.19 us after VOUT is within 1% for good (`signoff sim signoff/hazwake_ldo.toml wake --corner ff_hot --at capless=1 --at cout=50p,200p --at rload=1e9` on the cells of commit 69c0eb2, where the minimum load sat in hazwake_dis behind a PMOS switch on cl_hvb; schematic with the extracted pass array). The same runs on a copy without the minimum load report that VOUT has not settled at the end of the run in both cases. That PMOS switch left the 1 uF quiescent bench without an operating point, so the minimum load moved to hazwake_comp. The clean-clone CI run at commit 71bb43d gives a highest VOUT of at most 1.2317 V and READY at least 9.06 us after VOUT is within 1 % at every corner with 50 and 200 pF. The minimum load raises the capless quiescent current by about 15 uA.

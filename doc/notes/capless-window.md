@@ -1,6 +1,6 @@
 # Capless window
 
-With CAPLESS high the pass gate is tied to VOUT through Cm, and the only pull-up of GATE in the main loop is the driver's diode load at the pass current over 200. At light load that is tens of nanoamperes, so a VIN step, a release of the load or a wake-up at no load carries VOUT up with GATE and nothing brings it back for tens of microseconds. The plan answers this with a window around the setpoint: two comparators of FB against VREF, a boost of the diode load above the window and a pull-down of GATE below it. A window of that kind was built in the kit's transistors (hazwake_win, with the boost and the pull-down in hazwake_drv) and tried in the attempts below. It is not in the design, because in its last form it kept the light-load loop cycling through the window after a small load step, and the capless loop and PSRR benches found no operating point with it in place. What stays is a minimum load of about 15 uA in the capless mode (hazwake_dis), which brought the capless wake-up at no load into its rows.
+With CAPLESS high the pass gate is tied to VOUT through Cm, and the only pull-up of GATE in the main loop is the driver's diode load at the pass current over 200. At light load that is tens of nanoamperes, so a VIN step, a release of the load or a wake-up at no load carries VOUT up with GATE and nothing brings it back for tens of microseconds. The plan answers this with a window around the setpoint: two comparators of FB against VREF, a boost of the diode load above the window and a pull-down of GATE below it. A window of that kind was built in the kit's transistors (hazwake_win, with the boost and the pull-down in hazwake_drv) and tried in the attempts below. It is not in the design, because in its last form it kept the light-load loop cycling through the window after a small load step, and the capless loop and PSRR benches found no operating point with it in place. What stays is a minimum load of about 15 uA in the capless mode (hazwake_comp), which brought the capless wake-up at no load into its rows.
 
 The window's last form, at commit 9a5cf95 with the pull-down of attempt A10:
 
@@ -25,7 +25,7 @@ Each attempt is a copy of the line and release decks at tt (schematic with the e
 | A2 | boost through a series switch only, no sink | +862 mV at no load | as A1: a rise dV of GATE lifts VOUT by dV Cm/(Cm + C_L) |
 | A3 | boost gate shifted 100 mV under GATE, 200 uA sink on VOUT while the boost fires | no load +80.8/-47.4 mV (40 firings), 1 mA +222/-148 mV (84 firings); the 20 mA case stopped making progress after 1200 s | at 20 mA the pass's gm is about 0.13 S, so any move of GATE within a comparator delay (about 50 ns) throws VOUT across the whole window |
 | V1 | A3 with a 100 uA sink and a wider lower threshold | no load +58.3 mV, 1 mA +205/-142 mV with 80 firings | as A3 |
-| A4 | A3 with the window held off above about 0.5 mA of pass current | no load +58.3/-0 mV (5 firings), 20 mA +40.5/-42.9 mV (no firing), 1 mA +1389 mV | the 1 mA case leaves the window off, because the pass surges above the light-load threshold; the load-on step undershoots 225 mV, because the pull-down was a tenfold copy of the amplifier device whose gate loaded EAO by about 1 pF |
+| A4 | A3 with the window held off above about 0.5 mA of pass current | no load +58.3/-0 mV (5 firings), 20 mA +40.5/-42.9 mV (no firing), 1 mA +1389 mV | the 1 mA case leaves the window off, because the pass surges above the light-load threshold; the load-on step undershoots 225 mV with the pull-down a tenfold copy of the amplifier device, whose gates add about 1 pF to EAO (A5's fixed pull-down gave 109.0 mV) |
 | A5 | A4 with the pull-down a fixed 300 uA from the window's bias | load-on undershoot 109.0 mV (one firing), release overshoot 220.7 mV, VOUT 1.2288 V 20 us after the release, which fails the 1% band; in the line step at no load (20 us hold) VOUT cycles between 1.178 V and 1.252 V for the whole time VIN is high | the window stays off until the pass falls under 0.5 mA, and VOUT stops just under the upper threshold, outside the band; at no load each firing moves GATE so far within a comparator delay that VOUT crosses the whole window |
 | A6 | A5 with a seventh VREF finger switched into the upper pair while it fires, so it lets go near VREF | the release bench's run does not start in regulation: the operating point has the upper comparator latched, since the no-load level (FB about 1 mV over VREF) lies inside its hysteresis, and VOUT cycles from 1.165 V to 1.25 V | a release near the setpoint leaves no room for the sink's and the boost's overshoot within a comparator delay |
 | A7 | A5 with the light-load threshold at about 2 mA | load-on undershoot 172.9 mV, release overshoot 210.5 mV, no settling | the pull-down acts at higher pass currents, where it throws VOUT further |
@@ -33,7 +33,7 @@ Each attempt is a copy of the line and release decks at tt (schematic with the e
 | A9 | A8 with the fixed 100 uA sink replaced by a mirror of the boost current (one boost finger into an NMOS mirror of 0.5 or 0.8) | line step at no load +406.9 and +287.5 mV; the ringing step at no load still cycles (0.5) | the boost current at the start of a VIN step is smaller than the charge that Cm carries, so a fixed sink is needed |
 | A10 | A8 with the pull-down cut to 100 uA | line step at no load +51.9/-92.0 mV, load-on undershoot 102.7 mV, release overshoot 212.0 mV (the line and release benches at tt); the ringing steps at no load and 10 uA with 50 pF settle within 3 us, but with 200 pF at no load the boost and the pull-down take turns for the whole run (58 boost and 12 pull-down firings in 12 us, VOUT 1.170 V to 1.237 V) | the light-load loop's own ringing at 200 pF (the capless_ringing row) crosses the upper threshold, and each firing starts the next lobe |
 | A11 | A10 with a lockout: each action held off for about 1.8 us after the other has fired (a 0.5 pF capacitor charged by 0.5 uA), and the upper pair at eight fingers against six | the step at no load with 200 pF settles (two boost firings), but the 10 uA step with 50 pF had not finished 13 us of transient in 30 minutes; with the boost also locked out after its own firing, the line step at no load rose to +1460 mV | the lockout stops the alternation but not the boost's cycling against the slow light-load loop |
-| A12 | operating point of the capless loop and PSRR benches | with the window in place ngspice finds no operating point (gmin and source stepping fail, then the transient operating point stops with "timestep too small") at tt, with nodesets on the window's nodes from a converged transient, with 50 gmin and source steps, with itl1 at 2000 and with a transient operating point of 60 us with a 10 us supply ramp; the same decks converge with the upper comparator's output device cut or with the window removed | the transient benches hold the window's outputs off with .ic, which ngspice does not apply to an ac analysis's operating point; the upper comparator's chain with the boost is what the search cannot get through |
+| A12 | operating point of the capless loop and PSRR benches | with the window in place ngspice finds no operating point (gmin and source stepping fail, then the transient operating point stops with "timestep too small") at tt, with nodesets on the window's nodes from a converged transient, with 50 gmin and source steps and with itl1 at 2000; ngspice's transient operating point with a supply ramp ended with VOUT at 0.81 V, out of regulation, and with a 60 us run and a 10 us ramp it repeated its transient operating point for minutes and was stopped; the same decks converge with the upper comparator's output device cut or with the window removed | the transient benches hold the window's outputs off with .ic, which ngspice does not apply to an ac analysis's operating point; the upper comparator's chain with the boost is what the search cannot get through |
 
 ## Sweep of the window's sizes
 
