@@ -231,7 +231,7 @@ Findings on the capacitor-less option
      - The capless additions cost about 2,000 CPU-seconds, so CI would exceed its 30 minutes.
      - Capless power-down at ff_hot only, the capless wake at 20 mA as a make target, shorter power-down, isolation and wake runs, and the bench times recorded.
      - clean-clone CI run with its timing table in the CI timing note
-     - Partly met: after the runs listed in the note on CI timing were shortened, the clean-clone runs of .ci/run at commits 71bb43d and 24e219a took 22 min 17 s and 23 min 57 s on 8 cores, within the 30 minutes, and 140.9 and 151.6 CPU-minutes, at and just over the 150 CPU-minutes set for CI.
+     - Partly met: after the runs listed in the note on CI timing were shortened, the clean-clone runs of .ci/run at commits 71bb43d, 24e219a and 4670105 took 22 min 17 s, 23 min 57 s and 20 min 24 s on 8 cores, within the 30 minutes, and 140.9, 151.6 and 127.6 CPU-minutes, around the 150 CPU-minutes set for CI.
 
 Findings on the large-signal capless mode
 -----------------------------------------
