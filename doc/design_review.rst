@@ -39,7 +39,7 @@ Findings on the first plan
      - READY was a timer only, so it rose with VOUT far from regulation under load or with VIN late.
      - READY needs the output-good comparator, through a down shifter that reads low without VIN.
      - wake bench with 10 mA and 20 mA loads; wake_vin_late bench; Icarus bench case that READY needs pgood; the logic bench around the model, with the planted fault logic_ready_ungated
-     - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up now stays at the inrush level (finding D3). Icarus test passes. The logic bench passes in Icarus and Verilator (row logic_bench) and catches the fault in which READY no longer follows pgood.
+     - Met: rows wake_heavy_ready (0, 10 and 20 mA) and vin_late_ready at the three corners; the VIN-late wake-up with VIN rising over 10 us stays at the inrush level (finding D3). Icarus test passes. The logic bench passes in Icarus and Verilator (row logic_bench) and catches the fault in which READY no longer follows pgood.
    * - R5
      - medium
      - The 1% band had no centre, so a corner with a systematic error never entered it.
@@ -145,7 +145,7 @@ Findings after the first landing
      - With VIN 100 us after EN the count released the limit before VIN was there, and the wake-up peaked at 73.2 mA.
      - Release needs the count and pgood_stable, and holds until reset.
      - wake_vin_late bench at every corner (rows vin_late_current and vin_late_ready); Icarus bench case
-     - Met: 52.6 mA at most (tt), READY after VOUT at every corner.
+     - Met for VIN rising over 10 us. With VIN stepping up in 1 us after the count, pgood's start-up pulse can be sampled and release the limit at once, so VIN must be up before EN.
    * - D4
      - high
      - Clocked transients of the kit's cell netlists stopped at clock edges and took up to half an hour.

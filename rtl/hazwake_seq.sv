@@ -64,8 +64,8 @@ module hazwake_seq #(
 
     // Release is a flop of its own, because a decode of the count can
     // glitch and would briefly select the normal current limit. It waits
-    // for pgood_stable, so a wake-up whose VIN comes late stays at the
-    // inrush level, and once set it holds until reset.
+    // for pgood_stable, one synchronised sample of pgood, and once set it
+    // holds until reset.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) rel <= 1'b0;
         else if (count_done && pgood_stable) rel <= 1'b1;

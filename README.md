@@ -1,6 +1,6 @@
 # hazwake_ldo
 
-hazwake_ldo is a 1.2 V, 20 mA PMOS low-dropout regulator hard macro for IHP SG13G2. It supplies the analog domain of an image-sensor chip, which is switched on for each frame and off between frames, so its main figure is the wake-up: from EN rising to a settled output within 80 us. The output capacitor (1 uF off chip, 10 mOhm ESR) sets the dominant pole. A sense device beside the pass array returns a clamped, low-passed share of the load current into the error amplifier's tail, so the amplifier idles at a few microamperes and speeds up with the load. The wake-up charges the output at an inrush current limit. A sequencer on a switched 1.2 V supply releases the limit to its normal level once a fixed count is done and the output-good comparator has agreed for two clocks, and READY rises once the output has stayed good for 40 clocks.
+hazwake_ldo is a 1.2 V, 20 mA PMOS low-dropout regulator hard macro for IHP SG13G2. It supplies the analog domain of an image-sensor chip, which is switched on for each frame and off between frames, so its main figure is the wake-up: from EN rising to a settled output within 80 us. The output capacitor (1 uF off chip, 10 mOhm ESR) sets the dominant pole. A sense device beside the pass array returns a clamped, low-passed share of the load current into the error amplifier's tail, so the amplifier idles at a few microamperes and speeds up with the load. The wake-up charges the output at an inrush current limit. A sequencer on a switched 1.2 V supply releases the limit to its normal level once a fixed count is done and the output-good comparator is high in its synchronised sample, and READY rises once the output has stayed good for 40 clocks.
 
 Every analog block is a hand-written SPICE subcircuit of sg13_hv devices (lv devices on the VDD side), rppd resistors and cap_cmim capacitors in `spice/`. The pass array is drawn from the kit's PCells by `scripts/layout/hazwake_pass.py` and checked and extracted by signoff. The sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sg13g2_stdcell and placed and routed by the kit's OpenROAD flow (`flow/`). Both of its views are written from the routed netlist. Benches that clock it run its event view (the routed gate netlist with the kit's Verilog cell models in Icarus through ngspice's d_cosim, kit cells at transistor level on every pin); the power-down, power-up, quiescent and isolation benches run the kit's transistor netlists of the same cells. The sequencer is also checked in Icarus and Verilator around a real-number model of the regulator (`rtl/hazwake_ldo_model.sv`), whose parameters come from block runs at each corner. The datasheet is doc/datasheet.md.
 

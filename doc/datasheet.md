@@ -13,7 +13,7 @@ The analog blocks are hand-written SPICE subcircuits of the kit's sg13_hv device
 | GND | ground | | common ground and substrate |
 | VREF | input | 0.4 V | reference, taken as ideal |
 | IBIAS | input | 1 uA sink | bias current into an NMOS diode |
-| EN | input | VDD | enable, asynchronous. Low switches the sequencer's supply off, holds release and READY low and discharges VOUT. It must be low while VDD ramps |
+| EN | input | VDD | enable, asynchronous. Low switches the sequencer's supply off, holds release and READY low and discharges VOUT. It must be low while VDD ramps. VIN must be within its range before EN rises |
 | CLK | input | VDD | 1 MHz clock |
 | VOUT | output | 1.2 V | regulated output, 0 to 20 mA |
 | READY | output | VDD | high once the limit is released and VOUT has been good for 40 clocks (8 in the capless mode) |
@@ -37,7 +37,7 @@ The three sign-off corners move process, VIN, VDD and temperature together: tt (
 
 ## Wake-up
 
-EN switches on the sequencer's supply and the VIN-domain bias. About 2.3 us later the pass array conducts at the inrush level of the current limit (35 mA at tt, with VOUT at 0.6 V), less a 1 mA bleed that is on only at that level, so VOUT rises at about 33 V/ms. Once VOUT reaches its target the error amplifier takes over from the limit and VOUT settles into its 1 % band. The sequencer releases the limit to its normal level (51 mA at tt) on the 74th clock after EN, and only once the output-good comparator (VOUT above 1.08 V) has been high for two clocks, so a wake-up with a late VIN stays at the inrush level. READY rises one clock after release once pgood has been high for 40 clocks in a row, and falls on the same clock edge as the synchronised pgood.
+EN switches on the sequencer's supply and the VIN-domain bias. About 2.3 us later the pass array conducts at the inrush level of the current limit (35 mA at tt, with VOUT at 0.6 V), less a 1 mA bleed that is on only at that level, so VOUT rises at about 33 V/ms. Once VOUT reaches its target the error amplifier takes over from the limit and VOUT settles into its 1 % band. The sequencer releases the limit to its normal level (51 mA at tt) on the 74th clock after EN, once the synchronised pgood is high, which takes one high sample of the output-good comparator (VOUT above 1.08 V) two clocks earlier. pgood can read high briefly while the VIN-domain bias starts, so a VIN that steps up after the count can release the limit with VOUT near 0 V, and that wake-up then charges at the normal level with a peak VIN current above 60 mA. READY rises one clock after release once pgood has been high for 40 clocks in a row, and falls on the same clock edge as the synchronised pgood.
 
 ## Capacitor-less mode
 
@@ -314,6 +314,7 @@ The OpenROAD flow (flow/run_flow.tcl, signoff bench flow) places the netlist tha
 Every row of the specification is met in the CI run above, and every row of the project's own but capless_ringing, capless_overshoot, capless_line, capless_release, capless_release_settle and capless_load_on. These items stay open or short of the plan:
 
 - The wake-up with the sequencer's kit cells at transistor level (`make wake-transistor`, tt), an entry of the pending list, stops with "timestep too small" before the release, in four recorded attempts (15.50 us with the sign-off options, 7.50 us with the deck's nodes numbered in another order, 2.26 us with maxord 2 and reltol 1e-3). The node that ngspice names only follows the node numbering, every rail and the sequencer's nets fail in the same iteration, and the same deck with the event view runs through, so the stop lies in the kit's standard cells at transistor level rather than in one node of the macro (doc/notes/seq-timestep.md). The event view's wake-up is therefore not compared with the transistor view's.
+- vin_late_current and vin_late_ready run with VIN rising over 10 us. With VIN stepping up in 1 us, vin_late_current fails at some clock phases, because pgood's start-up pulse releases the limit with VOUT near 0 V.
 - The pass array reads 8.67 Ohm at VSG 1.14 V at ss_cold, above the 7 Ohm of the plan's dropout budget. The dropout still meets its row (142.2 mV against 250 mV), because the driver pulls GATE to about 26 mV at the dropout point.
 - At ff_hot with no load EAO sits at about 0.2 V, under the 0.3 V that the plan aimed at. The phase margin there is 84 degrees.
 - The model's wake-up is within 5.58 % of the transistors' at ff_hot, against the 10 % allowed, and within 1.3 % at the other corners. The figure was 7.25 % before the wake-up runs were shortened, a move of the measurement, not of the model (see Real-number model).

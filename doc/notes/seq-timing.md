@@ -2,7 +2,7 @@
 
 hazwake_seq counts rising edges of clk. EN low clears every flop at once through the reset synchroniser, and its release takes two edges. Every output is a flop output, so release and READY cannot glitch.
 
-Release rises on the first edge at which the count has reached RELEASE_COUNT and pgood_stable is high, and stays high until EN falls. A wake-up whose VIN comes late therefore stays at the inrush level until the output is good. READY rises on the edge after release once pgood has been high for QUALIFY_COUNT clocks, and falls on the edge at which pgood_stable falls. Both are low in reset.
+Release rises on the first edge at which the count has reached RELEASE_COUNT and pgood_stable is high, and stays high until EN falls. One high sample of pgood is enough, so a short pulse of pgood while the VIN-domain bias starts can release the limit with VOUT still low. READY rises on the edge after release once pgood has been high for QUALIFY_COUNT clocks, and falls on the edge at which pgood_stable falls. Both are low in reset.
 
 | Event | Rising edge of clk, counted from EN |
 |---|---|

@@ -8,4 +8,4 @@ The release depends on the count alone, which runs whether or not VIN is there. 
 
 ## Fix
 
-The release flop now waits for pgood_stable as well as the count, so a late VIN wakes at the inrush level and the normal level follows once VOUT has passed 1.08 V. The bench benches/wake_vin_late.sp runs on the event view at every corner, with rows of the project's own on its peak VIN current and READY margin. In the CI sign-off run the peak is 52.5 mA at tt, 39.1 mA at ss_cold and 47.1 mA at ff_hot, against 60 mA, and READY follows VOUT by 28.5 us or more. The peak at tt lies above the inrush level of about 35 mA because the limit's references and V_CS start up with VIN itself while the driver is already enabled.
+The release flop now waits for pgood_stable as well as the count, and pgood_stable is one synchronised sample of pgood. pgood can read high briefly while the VIN-domain bias starts, so a VIN that steps up after the count can have that pulse sampled and release the limit with VOUT near 0 V. VIN must therefore be within its range before EN rises. The bench benches/wake_vin_late.sp ramps VIN over 10 us and runs on the event view at every corner, with rows of the project's own on its peak VIN current and READY margin. In the CI sign-off run the peak is 52.5 mA at tt, 39.1 mA at ss_cold and 47.1 mA at ff_hot, against 60 mA, and READY follows VOUT by 28.5 us or more. These figures hold for that 10 us rise only. The peak at tt lies above the inrush level of about 35 mA because the limit's references and V_CS start up with VIN itself while the driver is already enabled.
