@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command of this design flow, on the PA
 
 ## CI timing
 
-`.ci/run` on a clean clone with an empty HOME took 22 min 17 s and 140.9 CPU-minutes on 8 cores at commit 71bb43d, 23 min 57 s and 151.6 CPU-minutes at commit 24e219a and 20 min 24 s and 127.6 CPU-minutes at commit 4670105. The later two changed only documents, the pending list, the datasheet table's script and a measurement script's tidy-up, and all three ended with the same verdicts. The wall time is within the 30 minutes set for CI. The CPU time of the same benches moved by up to 19 % between runs with the machine's load, so it meets the 150 CPU-minutes in two runs of three and without margin (ci_cpu_time in the pending list). On 2 cores the slowest run is about 76 minutes of simulation, within the 120 minutes at which CI stops. The times and the runs shortened for them are in doc/notes/ci-timing.md.
+`.ci/run` on a clean clone with an empty HOME took 22 min 17 s and 140.9 CPU-minutes on 8 cores at commit 71bb43d, 23 min 57 s and 151.6 CPU-minutes at commit 24e219a 20 min 24 s and 127.6 CPU-minutes at commit 4670105, and 29 min 8 s and 184.4 CPU-minutes at commit 762f874. The later three changed only documents, comments, the pending list, the datasheet table's script and a measurement script's tidy-up, and all four ended with the same verdicts. The wall time is within the 30 minutes set for CI, by under a minute in the last run. The CPU time of the same benches moved by up to 44 % between runs, so it meets the 150 CPU-minutes in two runs of four (ci_cpu_time in the pending list). On 2 cores the slowest run is about 92 minutes of simulation, within the 120 minutes at which CI stops. The times and the runs shortened for them are in doc/notes/ci-timing.md.
 
 ## Layout of the repository
 

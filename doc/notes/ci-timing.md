@@ -19,7 +19,7 @@ The settled VOUT of a 1 uF wake-up with a load is now the mean over 2 to 12 us a
 
 A clean-clone run of .ci/run at commit 18983d0, with every case cut to the "after" column and the ringing cases all at a thousandth, took 23 min 13 s and 145.9 CPU-minutes (8654 s user and 102 s system time), and hazwake_ldo ended SIGNOFF FAIL for two reasons. The 1 uF wake-up at no load stopped 12 us after READY found VOUT still creeping up by about 0.15 mV/us, more than 1 mV over its last 10 us, so the wake post script gave no wake-up time and wake_heavy_ready had no value at the three corners. That case now runs on 25 us after READY, as before, and gives 36.39, 35.51 and 35.86 us of wake-up and 38.86, 38.74 and 39.40 us of READY margin at tt, ss_cold and ff_hot. The ringing case at 20 mA and 200 pF at ss_cold read 2.13 from lobes of half a millivolt with the coarser step, so the four-microsecond windows keep the two-thousandth, which gives 1.628 at ss_cold with 200 pF again, at 10 uA.
 
-The clean-clone run of .ci/run at commit 71bb43d, with the cases as in the table above, took 22 min 17 s of wall time and 140.9 CPU-minutes (8358 s user and 94 s system time) on 8 cores with an empty HOME, and hazwake_ldo ended SIGNOFF OPEN with only pending rows failing (1029 s for its rows and 56 s for its four planted faults). hazwake_pass ended SIGNOFF PASS. A second clean-clone run at commit 24e219a, whose changes to the first touch no bench, took 23 min 57 s and 151.6 CPU-minutes (8993 s user and 101 s system time) with the same verdicts (1117 s for the rows, 54 s for the faults). The same benches thus moved by 7 % in CPU time between two runs on this machine, and the total sits at the 150 CPU-minutes allowed, over it by 1.6 minutes in the second run. On 2 cores that is about 76 minutes of simulation, within the 120 minutes at which CI stops, but without the margin that the bound asks for. A third run at commit 4670105, which changed only documents and the pending list, took 20 min 24 s and 127.6 CPU-minutes (7569 s user and 87 s system time) with the same verdicts, so the CPU time of these benches spans 127.6 to 151.6 CPU-minutes over three runs.
+The clean-clone run of .ci/run at commit 71bb43d, with the cases as in the table above, took 22 min 17 s of wall time and 140.9 CPU-minutes (8358 s user and 94 s system time) on 8 cores with an empty HOME, and hazwake_ldo ended SIGNOFF OPEN with only pending rows failing (1029 s for its rows and 56 s for its four planted faults). hazwake_pass ended SIGNOFF PASS. A second clean-clone run at commit 24e219a, whose changes to the first touch no bench, took 23 min 57 s and 151.6 CPU-minutes (8993 s user and 101 s system time) with the same verdicts (1117 s for the rows, 54 s for the faults). The same benches thus moved by 7 % in CPU time between two runs on this machine, and the total sits at the 150 CPU-minutes allowed, over it by 1.6 minutes in the second run. On 2 cores that is about 76 minutes of simulation, within the 120 minutes at which CI stops, but without the margin that the bound asks for. A third run at commit 4670105, which changed only documents and the pending list, took 20 min 24 s and 127.6 CPU-minutes (7569 s user and 87 s system time) with the same verdicts, so the CPU time of these benches spans 127.6 to 151.6 CPU-minutes over three runs. A fourth run at commit 762f874, which changed only documents and a comment, took 29 min 8 s and 184.4 CPU-minutes (10927 s user and 134 s system time) with the same verdicts (1362 s for the rows, 75 s for the faults), on a machine started three minutes before it with no other run on it. The span is thus 127.6 to 184.4 CPU-minutes over four runs, and the wall time came within a minute of the 30 minutes allowed.
 
 The earlier settled window moves the 1 uF wake-up at ff_hot, where VOUT still rises slowly after READY: in that run the wake-up read 41.39 us against 42.26 us, and the model's disagreement 5.58 % against 7.53 %. Neither the circuit nor the model changed, so these moves come from the measurement alone.
 
